@@ -1,0 +1,30 @@
+# jabtrim build
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+.PHONY: all netlist test blocks clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Netlist one leaf as a subcircuit
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Run one block bench standalone at the typical corner
+blocks: $(addprefix block-,$(BLOCK_BENCHES))
+
+block-%: benches/blocks/%.sp netlist
+	@mkdir -p build/blocks/$*
+	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$*/
+	cd build/blocks/$* && ngspice -b ../../../$< | tee run.log
+
+clean:
+	rm -rf build

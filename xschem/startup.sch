@@ -1,0 +1,44 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=pb}
+C {iopin.sym} -400 20 0 0 {name=p2 lab=sense}
+C {iopin.sym} -400 40 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 60 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=p5 lab=sense}
+C {lab_pin.sym} -20 0 0 0 {name=p6 lab=pb}
+C {lab_pin.sym} 20 -30 0 0 {name=p7 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=p8 lab=vdd}
+T {MS: 1u/8u copy of the mirror, I/8} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MD l=60u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=p9 lab=sense}
+C {lab_pin.sym} 280 0 0 0 {name=p10 lab=vdd}
+C {lab_pin.sym} 320 30 0 0 {name=p11 lab=vss}
+C {lab_pin.sym} 320 0 0 0 {name=p12 lab=vss}
+T {MD: weak always-on sink, below I/8 so sense sits high once running} 340 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=p13 lab=sense}
+C {lab_pin.sym} 600 30 0 0 {name=p14 lab=vss}
+T {1 pF: 1 us filter} 640 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MIP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 30 0 0 {name=p15 lab=kick}
+C {lab_pin.sym} 880 0 0 0 {name=p16 lab=sense}
+C {lab_pin.sym} 920 -30 0 0 {name=p17 lab=vdd}
+C {lab_pin.sym} 920 0 0 0 {name=p18 lab=vdd}
+T {inverter} 940 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MIN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=p19 lab=kick}
+C {lab_pin.sym} 1180 0 0 0 {name=p20 lab=sense}
+C {lab_pin.sym} 1220 30 0 0 {name=p21 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=p22 lab=vss}
+T {inverter} 1240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=p23 lab=pb}
+C {lab_pin.sym} 1480 0 0 0 {name=p24 lab=kick}
+C {lab_pin.sym} 1520 30 0 0 {name=p25 lab=vss}
+C {lab_pin.sym} 1520 0 0 0 {name=p26 lab=vss}
+T {MK: pulls PB low while the mirror is off} 1540 -10 0 0 0.2 0.2 {}

@@ -1,0 +1,2 @@
+# jabtrim xschem setup
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
