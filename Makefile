@@ -1,16 +1,23 @@
 # jabtrim build
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all netlist test blocks clean
-all: netlist
+.PHONY: all netlist rtl test blocks clean
+all: netlist rtl
 
 netlist: $(NETLISTS)
+
+rtl: build/rtl/test_register.vvp
+
+# Compile the test register for ngspice's d_cosim
+build/rtl/test_register.vvp: rtl/test_register_cosim.sv rtl/test_register.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # Netlist one leaf as a subcircuit
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=pb}
+C {iopin.sym} -400 -20 0 0 {name=p100 lab=pc}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=a2}
 C {iopin.sym} -400 40 0 0 {name=p3 lab=b3}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=y}

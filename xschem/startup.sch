@@ -5,21 +5,29 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=pb}
+C {iopin.sym} -400 -20 0 0 {name=p28 lab=pc}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=sense}
-C {iopin.sym} -400 40 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 60 0 0 {name=p4 lab=vss}
+C {iopin.sym} -400 40 0 0 {name=p27 lab=nbias}
+C {iopin.sym} -400 60 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 80 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=p5 lab=sense}
+C {lab_pin.sym} 20 30 0 0 {name=p5 lab=ms}
 C {lab_pin.sym} -20 0 0 0 {name=p6 lab=pb}
 C {lab_pin.sym} 20 -30 0 0 {name=p7 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=p8 lab=vdd}
 T {MS: 1u/8u copy of the mirror, I/8} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MD l=60u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MSC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=p29 lab=sense}
+C {lab_pin.sym} -20 200 0 0 {name=p30 lab=pc}
+C {lab_pin.sym} 20 170 0 0 {name=p31 lab=ms}
+C {lab_pin.sym} 20 200 0 0 {name=p32 lab=vdd}
+T {MSC: cascode from PC, so sense sees current only once the cascode bias is up} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MD l=32u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=p9 lab=sense}
-C {lab_pin.sym} 280 0 0 0 {name=p10 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=p10 lab=nbias}
 C {lab_pin.sym} 320 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=p12 lab=vss}
-T {MD: weak always-on sink, below I/8 so sense sits high once running} 340 -10 0 0 0.2 0.2 {}
+T {MD: I/16 from nbias, half of MS, so sense sits high once running} 340 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p13 lab=sense}
 C {lab_pin.sym} 600 30 0 0 {name=p14 lab=vss}
@@ -42,3 +50,9 @@ C {lab_pin.sym} 1480 0 0 0 {name=p24 lab=kick}
 C {lab_pin.sym} 1520 30 0 0 {name=p25 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=p26 lab=vss}
 T {MK: pulls PB low while the mirror is off} 1540 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MKC l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 0 {name=p33 lab=pc}
+C {lab_pin.sym} 1480 200 0 0 {name=p34 lab=kick}
+C {lab_pin.sym} 1520 230 0 0 {name=p35 lab=vss}
+C {lab_pin.sym} 1520 200 0 0 {name=p36 lab=vss}
+T {MKC: pulls PC low too, because the cascode bias needs the mirror running} 1540 190 0 0 0.2 0.2 {}

@@ -1,0 +1,78 @@
+jabtrim macro test port sequence
+
+.include $ROOT/spice/bandgap_core.spice
+.include $ROOT/spice/jabtrim.spice
+
+* Supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* Static trim pins at the middle code 10000
+rtr4 vddd trim4 1k
+rtr3 trim3 0 1k
+rtr2 trim2 0 1k
+rtr1 trim1 0 1k
+rtr0 trim0 0 1k
+
+* Tester: reset, then load 001, 011 and 001
+vtrst trst_src 0 pwl(0 0 2u 0 2.002u {vddd})
+vtck tck_src 0 pwl(0.0n 0 10000.0n 0 10002.0n {vddd} 10050.0n {vddd} 10052.0n 0 10100.0n 0 10102.0n
++ {vddd} 10150.0n {vddd} 10152.0n 0 10200.0n 0 10202.0n {vddd} 10250.0n {vddd} 10252.0n 0 10300.0n 0
++ 10302.0n {vddd} 10350.0n {vddd} 10352.0n 0 40000.0n 0 40002.0n {vddd} 40050.0n {vddd} 40052.0n 0
++ 40100.0n 0 40102.0n {vddd} 40150.0n {vddd} 40152.0n 0 40200.0n 0 40202.0n {vddd} 40250.0n {vddd}
++ 40252.0n 0 40300.0n 0 40302.0n {vddd} 40350.0n {vddd} 40352.0n 0 60000.0n 0 60002.0n {vddd} 60050.0n
++ {vddd} 60052.0n 0 60100.0n 0 60102.0n {vddd} 60150.0n {vddd} 60152.0n 0 60200.0n 0 60202.0n {vddd}
++ 60250.0n {vddd} 60252.0n 0 60300.0n 0 60302.0n {vddd} 60350.0n {vddd} 60352.0n 0)
+vtdi tdi_src 0 pwl(0.0n 0 9950.0n 0 9952.0n 0 10050.0n 0 10052.0n 0 10150.0n 0 10152.0n {vddd}
++ 10250.0n {vddd} 10252.0n 0 39950.0n 0 39952.0n 0 40050.0n 0 40052.0n {vddd} 40150.0n {vddd} 40152.0n
++ {vddd} 40250.0n {vddd} 40252.0n 0 59950.0n 0 59952.0n 0 60050.0n 0 60052.0n 0 60150.0n 0 60152.0n
++ {vddd} 60250.0n {vddd} 60252.0n 0)
+vtld tld_src 0 pwl(0.0n 0 10250.0n 0 10252.0n {vddd} 10350.0n {vddd} 10352.0n 0 40250.0n 0 40252.0n
++ {vddd} 40350.0n {vddd} 40352.0n 0 60250.0n 0 60252.0n {vddd} 60350.0n {vddd} 60352.0n 0)
+
+* Register in Icarus, behind the tester's pins and the register's output bridges
+.model tester_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
+.model register_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
+.model test_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_register.vvp"]
+ain [trst_src tld_src tdi_src tck_src] [trst_d tld_d tdi_d tck_d] tester_in
+areg [trst_d tld_d tdi_d tck_d] [tdo_d en4_d en3_d en2_d en1_d en0_d] test_register
+aout [en4_d en3_d en2_d en1_d en0_d] [sel4_src sel3_src sel2_src sel1_src sel0_src] register_out
+
+* Register output drive
+rsel0 sel0_src sel0 500
+rsel1 sel1_src sel1 500
+rsel2 sel2_src sel2 500
+rsel3 sel3_src sel3 500
+rsel4 sel4_src sel4 500
+
+* Macro and the tester's load on the test pin
+xdut vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 0 jabtrim
+rpin atest 0 10meg
+cpin atest 0 50p
+
+.nodeset v(xdut.pb)='vdd-1.2' v(vref)=1.25 v(xdut.a1)=0.71 v(xdut.xcore.a2)=1.41 v(xdut.b3)=1.41 v(xdut.xcore.x)=0.71 v(xdut.xcore.m1g)=0.4 v(xdut.xcore.sense)={vdd}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vref) v(atest) v(xdut.pb) v(xdut.a1) v(xdut.en0) v(xdut.en2)
+tran 20n 81u
+
+* Readings 20 us after each VREF load
+meas tran vref_load1 find v(vref) at=10.25u
+meas tran pin_read1 find v(atest) at=30.3u
+meas tran vref_load3 find v(vref) at=60.25u
+meas tran pin_read3 find v(atest) at=80.3u
+meas tran vref_min min v(vref) from=10u to=81u
+meas tran vref_max max v(vref) from=10u to=81u
+let err1 = abs(pin_read1 - vref_load1) * 1e3
+let err3 = abs(pin_read3 - vref_load3) * 1e3
+let err = err1 > err3 ? err1 : err3
+let dip = (vref_load1 - vref_min) * 1e3
+echo "vref_v = $&vref_load1"
+echo "testpin_err1_mv = $&err1"
+echo "testpin_err3_mv = $&err3"
+echo "testpin_err_mv = $&err"
+echo "vref_dip_mv = $&dip"
+.endc
+.end

@@ -1,0 +1,55 @@
+jabtrim offset gain
+
+.include $ROOT/benches/core_probe.spice
+
+* Core at the middle trim code
+vdd vdd 0 {vdd}
+rt4 vdd t4 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
+
+* Second resistor array and trim ladder, held at the core's node voltages
+xres2 nb3 nb3 ny ny nx nr4 0 resistor_array
+xtrim2 nvref nr4 t0 t1 t2 t3 t4 vdd 0 trim_ladder
+vref2 nvref 0 1.25
+vx2 nx 0 0.71
+vy2 ny 0 0.49
+vb32 nb3 0 1.4
+
+.nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.71 v(xcore.a2)=1.41 v(b3)=1.41 v(xcore.x)=0.71 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* K from the second copy
+op
+let r4 = (v(nvref) - v(nx)) / (-i(vref2))
+let r3 = (v(nx) - v(ny)) / i(vy2)
+let k = r4 / r3
+let vref0 = v(vref)
+echo "k = $&k"
+echo "r4_kohm = $&r4"
+
+* 1 mV at A1's input
+alter vos1 dc=1m
+op
+let gain1 = (v(vref) - vref0) / 1m
+alter vos1 dc=0
+
+* 1 mV at A2's input
+alter vos2 dc=1m
+op
+let gain2 = (v(vref) - vref0) / 1m
+
+let ratio1 = abs(gain1) / (k + 1)
+let ratio2 = abs(gain2) / (k + 1)
+echo "gain_a1 = $&gain1"
+echo "gain_a2 = $&gain2"
+echo "gain_ratio_a1 = $&ratio1"
+echo "gain_ratio_a2 = $&ratio2"
+.endc
+.end

@@ -1,0 +1,77 @@
+jabtrim start-up from a supply ramp
+
+.include $ROOT/spice/bandgap_core.spice
+.include $ROOT/spice/jabtrim.spice
+
+* vdd ramps over 1 ms, vddd arrives 100 us after it, reset released after vddd
+vdd vdd 0 pwl(0 0 1m {vdd})
+vddd vddd 0 pwl(0 0 1.1m 0 1.11m {vddd})
+vtrst trst_src 0 pwl(0 0 1.15m 0 1.15m 0 1.152m {vddd})
+vtck tck_src 0 0
+vtdi tdi_src 0 0
+vtld tld_src 0 0
+
+* Middle trim code from vddd
+rtr4 vddd trim4 1k
+rtr3 trim3 0 1k
+rtr2 trim2 0 1k
+rtr1 trim1 0 1k
+rtr0 trim0 0 1k
+
+* Register in Icarus
+.model tester_in adc_bridge(in_low={0.3*1.2} in_high={0.7*1.2} rise_delay=1n fall_delay=1n)
+.model register_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
+.model test_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_register.vvp"]
+ain [trst_src tld_src tdi_src tck_src] [trst_d tld_d tdi_d tck_d] tester_in
+areg [trst_d tld_d tdi_d tck_d] [tdo_d en4_d en3_d en2_d en1_d en0_d] test_register
+aout [en4_d en3_d en2_d en1_d en0_d] [sel4_src sel3_src sel2_src sel1_src sel0_src] register_out
+
+* The register's outputs have no drive before vddd is up
+xbs0 sel0 sel0_src vddd 0 sg13g2_buf_1
+xbs1 sel1 sel1_src vddd 0 sg13g2_buf_1
+xbs2 sel2 sel2_src vddd 0 sg13g2_buf_1
+xbs3 sel3 sel3_src vddd 0 sg13g2_buf_1
+xbs4 sel4 sel4_src vddd 0 sg13g2_buf_1
+
+xdut vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 0 jabtrim
+rpin atest 0 10meg
+cpin atest 0 50p
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vref) v(vdd) v(xdut.a1) v(xdut.xcore.a2) v(xdut.b2) v(xdut.xcore.b1) v(xdut.xcore.e5) v(xdut.en0) v(xdut.t4)
+tran 0.2u 2.1m 0 1u uic
+
+* Largest collector-emitter voltage of the stack devices over the run
+let vce_q1 = vecmax(v(xdut.xcore.a2) - v(xdut.a1))
+let vce_q2 = vecmax(v(xdut.a1))
+let vce_q3 = vecmax(v(xdut.b2) - v(xdut.xcore.b1))
+let vce_q4 = vecmax(v(xdut.xcore.b1))
+let vce_q5 = vecmax(v(xdut.xcore.a2) - v(xdut.xcore.e5))
+let vce_all = vector(5)
+let vce_all[0] = vce_q1
+let vce_all[1] = vce_q2
+let vce_all[2] = vce_q3
+let vce_all[3] = vce_q4
+let vce_all[4] = vce_q5
+let vce_peak_v = vecmax(vce_all)
+echo "vce_peak_v = $&vce_peak_v"
+
+* Settling after the end of the ramp, against the function window
+meas tran vref_end find v(vref) at=2.1m
+echo "vref_end_v = $&vref_end"
+if vref_end < 1.19375 or vref_end > 1.30625
+  let settle_us = 1100
+else
+  let error = abs(v(vref) - vref_end)
+  meas tran t_last when error=1m cross=last
+  let settle_us = (t_last - 1m) * 1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
+end
+echo "settle_us = $&settle_us"
+.endc
+.end

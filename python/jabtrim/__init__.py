@@ -1,0 +1,1 @@
+"""jabtrim trim procedure and bench scripts."""
