@@ -20,7 +20,7 @@ vinj1 pb pb_out dc 0 ac 0
 vinj2 m1g m1g_out dc 0 ac 0
 
 xbias pb pc a2 b3 y vref m1g pbias nbias vdd vss bias_mirror
-xstart pb pc sense nbias vdd vss startup
+xstart pb pc a2 sense nbias vdd vss startup
 
 * Estimated wire loads as in the core
 cw_a1 a1 vss 20f

@@ -31,23 +31,25 @@ let r4 = (v(nvref) - v(nx)) / (-i(vref2))
 let r3 = (v(nx) - v(ny)) / i(vy2)
 let k = r4 / r3
 let vref0 = v(vref)
-echo "k = $&k"
-echo "r4_kohm = $&r4"
+set k = "$&k"
+set vref0 = "$&vref0"
+echo "k = $k"
+echo "vref0_v = $vref0"
 
 * 1 mV at A1's input
-alter vos1 dc=1m
+alter @v.xcore.vos1[dc]=1m
 op
-let gain1 = (v(vref) - vref0) / 1m
-alter vos1 dc=0
+let gain1 = (v(vref) - $vref0) / 1m
+set gain1 = "$&gain1"
+alter @v.xcore.vos1[dc]=0
 
 * 1 mV at A2's input
-alter vos2 dc=1m
+alter @v.xcore.vos2[dc]=1m
 op
-let gain2 = (v(vref) - vref0) / 1m
-
-let ratio1 = abs(gain1) / (k + 1)
-let ratio2 = abs(gain2) / (k + 1)
-echo "gain_a1 = $&gain1"
+let gain2 = (v(vref) - $vref0) / 1m
+let ratio1 = abs($gain1) / ($k + 1)
+let ratio2 = abs(gain2) / ($k + 1)
+echo "gain_a1 = $gain1"
 echo "gain_a2 = $&gain2"
 echo "gain_ratio_a1 = $&ratio1"
 echo "gain_ratio_a2 = $&ratio2"

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=pb}
 C {iopin.sym} -400 -20 0 0 {name=p28 lab=pc}
+C {iopin.sym} -400 10 0 0 {name=p37 lab=a2}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=sense}
 C {iopin.sym} -400 40 0 0 {name=p27 lab=nbias}
 C {iopin.sym} -400 60 0 0 {name=p3 lab=vdd}
@@ -56,3 +57,9 @@ C {lab_pin.sym} 1480 200 0 0 {name=p34 lab=kick}
 C {lab_pin.sym} 1520 230 0 0 {name=p35 lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=p36 lab=vss}
 T {MKC: pulls PC low too, because the cascode bias needs the mirror running} 1540 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MKA l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 430 0 0 {name=p38 lab=a2}
+C {lab_pin.sym} 1480 400 0 0 {name=p39 lab=sense}
+C {lab_pin.sym} 1520 370 0 0 {name=p40 lab=vdd}
+C {lab_pin.sym} 1520 400 0 0 {name=p41 lab=vdd}
+T {MKA: lifts a2 above b3 while sense is low, so A1 pulls PB down with the kick} 1540 390 0 0 0.2 0.2 {}
