@@ -10,6 +10,10 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 
+* External load on vref, stepped below; 2 uA is the pin table's largest DC load
+cload vref 0 1f
+iload vref 0 2u
+
 .nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.71 v(xcore.a2)=1.41 v(b3)=1.41 v(xcore.x)=0.71 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
 .option method=gear reltol=1e-4
 
@@ -18,17 +22,30 @@ set num_threads=1
 
 * Break loop 2 at A2's output, loop 1 closed
 alter @v.xcore.vinj2[acmag]=1
-ac dec 40 10 100meg
-let loop = -v(xcore.m1g_out) / v(xcore.m1g)
-let loop_db = db(loop)
-let loop_ph = 180 / pi * cph(loop)
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac ph_ugf find loop_ph when loop_db=0 fall=1
-meas ac gain_dc_db find loop_db at=10
-let pm = 180 + ph_ugf
-let ugf_mhz = ugf_hz / 1e6
-echo "loop_gain_db = $&gain_dc_db"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm"
+let pm_all = vector(3)
+let index = 0
+foreach c 1f 10p 60p
+  alter cload c=$c
+  ac dec 40 10 100meg
+  let loop = -v(xcore.m1g_out) / v(xcore.m1g)
+  let loop_db = db(loop)
+  let loop_ph = 180 / pi * cph(loop)
+  meas ac ugf_hz when loop_db=0 fall=1
+  meas ac ph_ugf find loop_ph when loop_db=0 fall=1
+  let pm = 180 + ph_ugf
+  let ugf_mhz = ugf_hz / 1e6
+  echo "load $c: ugf_mhz $&ugf_mhz pm_deg $&pm"
+  set pm_$&index = "$&pm"
+  let index = index + 1
+end
+echo "pm_no_load_deg = $pm_0"
+echo "pm_full_load_deg = $pm_1"
+echo "pm_reading_deg = $pm_2"
+let pms = vector(3)
+let pms[0] = $pm_0
+let pms[1] = $pm_1
+let pms[2] = $pm_2
+let pm_deg = vecmin(pms)
+echo "pm_deg = $&pm_deg"
 .endc
 .end

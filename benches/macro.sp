@@ -31,7 +31,8 @@ vtld tld_src 0 pwl(0.0n 0 10250.0n 0 10252.0n {vddd} 10350.0n {vddd} 10352.0n 0 
 + {vddd} 40350.0n {vddd} 40352.0n 0 60250.0n 0 60252.0n {vddd} 60350.0n {vddd} 60352.0n 0)
 
 * Register in Icarus, behind the tester's pins and the register's output bridges
-.model tester_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
+* Use one threshold, because an edge through the unknown band reads as two posedges in Verilog
+.model tester_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n)
 .model register_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
 .model test_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_register.vvp"]
 ain [trst_src tld_src tdi_src tck_src] [trst_d tld_d tdi_d tck_d] tester_in
@@ -67,7 +68,10 @@ meas tran vref_min min v(vref) from=10u to=81u
 meas tran vref_max max v(vref) from=10u to=81u
 let err1 = abs(pin_read1 - vref_load1) * 1e3
 let err3 = abs(pin_read3 - vref_load3) * 1e3
-let err = err1 > err3 ? err1 : err3
+let errs = vector(2)
+let errs[0] = err1
+let errs[1] = err3
+let err = vecmax(errs)
 let dip = (vref_load1 - vref_min) * 1e3
 echo "vref_v = $&vref_load1"
 echo "testpin_err1_mv = $&err1"

@@ -19,7 +19,8 @@ rtr1 trim1 0 1k
 rtr0 trim0 0 1k
 
 * Register in Icarus
-.model tester_in adc_bridge(in_low={0.3*1.2} in_high={0.7*1.2} rise_delay=1n fall_delay=1n)
+* Use one threshold, because an edge through the unknown band reads as two posedges in Verilog
+.model tester_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n)
 .model register_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
 .model test_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_register.vvp"]
 ain [trst_src tld_src tdi_src tck_src] [trst_d tld_d tdi_d tck_d] tester_in

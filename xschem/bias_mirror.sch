@@ -108,12 +108,12 @@ C {lab_pin.sym} 1220 420 0 0 {name=p69 lab=vdd}
 C {lab_pin.sym} 1220 450 0 0 {name=p70 lab=vdd}
 T {MPD: 1u/8u diode sets PC about 0.45 V below a unit VSG} 1240 440 0 0 0.2 0.2 {}
 T {Follower and decoupling} 0 580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=M1 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 0 {name=p71 lab=vss}
 C {lab_pin.sym} -20 700 0 0 {name=p72 lab=m1g}
 C {lab_pin.sym} 20 670 0 0 {name=p73 lab=vref}
 C {lab_pin.sym} 20 700 0 0 {name=p74 lab=vref}
-T {M1: follower 20u/1u, own well on vref, about 5I} 40 690 0 0 0.2 0.2 {}
+T {M1: follower 60u/1u, own well on vref, about 5I; wide for gm with the test pin on vref} 40 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 700 0 0 {name=CREF model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=p75 lab=vref}
 C {lab_pin.sym} 300 730 0 0 {name=p76 lab=vss}

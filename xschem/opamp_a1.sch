@@ -12,13 +12,13 @@ C {iopin.sym} -400 80 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 120 0 0 {name=p7 lab=vss}
 T {Input pair and tail} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MI1 l=20u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MI1 l=8u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=p8 lab=f1}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=inn}
 C {lab_pin.sym} 20 30 0 0 {name=p10 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=p11 lab=vss}
-T {input pair 40u/20u: 800 um2 for 0.35 mV sigma of dVt, 1.25 uA each} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MI2 l=20u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair 100u/8u: 800 um2 for 0.35 mV sigma of dVt, weak inversion for 28 uS at 1.25 uA, which shrinks the MS and MB offset shares} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MI2 l=8u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=p12 lab=f2}
 C {lab_pin.sym} 380 0 0 0 {name=p13 lab=inp}
 C {lab_pin.sym} 420 30 0 0 {name=p14 lab=tail}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 230 0 0 {name=p20 lab=f1}
 C {lab_pin.sym} -20 200 0 0 {name=p21 lab=yb}
 C {lab_pin.sym} 20 170 0 0 {name=p22 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=p23 lab=vdd}
-T {folding source 16u/16u, 2.5 uA: 256 um2 keeps its offset share near 0.3 mV} 40 190 0 0 0.2 0.2 {}
+T {folding source 16u/16u, 2.5 uA: 256 um2 keeps its offset share near 0.15 mV} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MS2 l=16u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=p24 lab=f2}
 C {lab_pin.sym} 380 200 0 0 {name=p25 lab=yb}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 20 570 0 0 {name=p60 lab=s1}
 C {lab_pin.sym} -20 600 0 0 {name=p61 lab=d1}
 C {lab_pin.sym} 20 630 0 0 {name=p62 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=p63 lab=vss}
-T {mirror 4u/16u in strong inversion: 64 um2 keeps its offset share near 0.5 mV} 40 590 0 0 0.2 0.2 {}
+T {mirror 4u/16u in strong inversion: 64 um2 keeps its offset share near 0.3 mV. A larger mirror slows D1 and costs PB loop phase.} 40 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MB2 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=p64 lab=s2}
 C {lab_pin.sym} 380 600 0 0 {name=p65 lab=d1}
@@ -119,6 +119,7 @@ C {lab_pin.sym} 1220 630 0 0 {name=p74 lab=s2}
 C {lab_pin.sym} 1220 600 0 0 {name=p75 lab=vss}
 T {NMOS cascode, GN side} 1240 590 0 0 0.2 0.2 {}
 T {Class-AB control and output stage} 0 680 0 0 0.3 0.3 {}
+T {All Miller current returns to GP, which rests on vdd. GN carries no Miller cap because it rests on vss and would drag the output off vdd.} 0 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MFN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=p76 lab=gp}
 C {lab_pin.sym} -20 800 0 0 {name=p77 lab=abn}
@@ -136,95 +137,91 @@ C {lab_pin.sym} 820 830 0 0 {name=p84 lab=out}
 C {lab_pin.sym} 780 800 0 0 {name=p85 lab=gp}
 C {lab_pin.sym} 820 770 0 0 {name=p86 lab=vdd}
 C {lab_pin.sym} 820 800 0 0 {name=p87 lab=vdd}
-T {output PMOS 40u/1u, 4x MRP: 5 uA in weak inversion for 80 uS} 840 790 0 0 0.2 0.2 {}
+T {output PMOS 40u/1u, 4x MRP: 5 uA in weak inversion for 80 uS, gate on GP sets the output from vdd} 840 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MON l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=p88 lab=out}
 C {lab_pin.sym} 1180 800 0 0 {name=p89 lab=gn}
 C {lab_pin.sym} 1220 830 0 0 {name=p90 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=p91 lab=vss}
-T {output NMOS 16u/2u, 4x MRN: 5 uA quiescent} 1240 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RZ w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {output NMOS 16u/2u, 4x MRN: 5 uA quiescent, gate held from vss through the floating pair} 1240 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RZ w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 0 {name=p92 lab=out}
 C {lab_pin.sym} 1600 830 0 0 {name=p93 lab=cz}
-T {34u, about 17 kohm: zero near 2.6 MHz} 1640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CC1 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
+T {42u, about 21 kohm: zero near 2.2 MHz, lifts the phase of the PB loop} 1640 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CC model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=p94 lab=cz}
 C {lab_pin.sym} 2000 830 0 0 {name=p95 lab=gp}
-T {1.7 pF to GP, 3.5 pF in all sets UGF near 0.7 MHz} 2040 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC2 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=p96 lab=cz}
-C {lab_pin.sym} 0 1030 0 0 {name=p97 lab=gn}
-T {1.7 pF to GN, keeps GN with GP above the floating-pair pole} 40 990 0 0 0.2 0.2 {}
-T {Class-AB bias stacks} 0 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MRP l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=p98 lab=rp}
-C {lab_pin.sym} -20 1200 0 0 {name=p99 lab=rp}
-C {lab_pin.sym} 20 1170 0 0 {name=p100 lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=p101 lab=vdd}
-T {MOP replica 10u/1u at I/4} 40 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MAP l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 0 {name=p102 lab=abp}
-C {lab_pin.sym} 380 1200 0 0 {name=p103 lab=abp}
-C {lab_pin.sym} 420 1170 0 0 {name=p104 lab=rp}
-C {lab_pin.sym} 420 1200 0 0 {name=p105 lab=vdd}
-T {MFP replica 8u/2u, sets ABP} 440 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MPS1 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=p106 lab=abp}
-C {lab_pin.sym} 780 1200 0 0 {name=p107 lab=nbias}
-C {lab_pin.sym} 820 1230 0 0 {name=p108 lab=pk1}
-C {lab_pin.sym} 820 1200 0 0 {name=p109 lab=vss}
-T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 840 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MPS2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=p110 lab=pk1}
-C {lab_pin.sym} 1180 1200 0 0 {name=p111 lab=nbias}
-C {lab_pin.sym} 1220 1230 0 0 {name=p112 lab=pk2}
-C {lab_pin.sym} 1220 1200 0 0 {name=p113 lab=vss}
-T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 1240 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MPS3 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=p114 lab=pk2}
-C {lab_pin.sym} 1580 1200 0 0 {name=p115 lab=nbias}
-C {lab_pin.sym} 1620 1230 0 0 {name=p116 lab=pk3}
-C {lab_pin.sym} 1620 1200 0 0 {name=p117 lab=vss}
-T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 1640 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MPS4 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=p118 lab=pk3}
-C {lab_pin.sym} 1980 1200 0 0 {name=p119 lab=nbias}
-C {lab_pin.sym} 2020 1230 0 0 {name=p120 lab=vss}
-C {lab_pin.sym} 2020 1200 0 0 {name=p121 lab=vss}
-T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 2040 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MNS1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 0 {name=p122 lab=nk1}
-C {lab_pin.sym} -20 1400 0 0 {name=p123 lab=pbias}
-C {lab_pin.sym} 20 1370 0 0 {name=p124 lab=vdd}
-C {lab_pin.sym} 20 1400 0 0 {name=p125 lab=vdd}
-T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 40 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=MNS2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1430 0 0 {name=p126 lab=nk2}
-C {lab_pin.sym} 380 1400 0 0 {name=p127 lab=pbias}
-C {lab_pin.sym} 420 1370 0 0 {name=p128 lab=nk1}
-C {lab_pin.sym} 420 1400 0 0 {name=p129 lab=vdd}
-T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 440 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=MNS3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1430 0 0 {name=p130 lab=nk3}
-C {lab_pin.sym} 780 1400 0 0 {name=p131 lab=pbias}
-C {lab_pin.sym} 820 1370 0 0 {name=p132 lab=nk2}
-C {lab_pin.sym} 820 1400 0 0 {name=p133 lab=vdd}
-T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 840 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MNS4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1430 0 0 {name=p134 lab=abn}
-C {lab_pin.sym} 1180 1400 0 0 {name=p135 lab=pbias}
-C {lab_pin.sym} 1220 1370 0 0 {name=p136 lab=nk3}
-C {lab_pin.sym} 1220 1400 0 0 {name=p137 lab=vdd}
-T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 1240 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1400 0 0 {name=MAN l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 0 {name=p138 lab=abn}
-C {lab_pin.sym} 1580 1400 0 0 {name=p139 lab=abn}
-C {lab_pin.sym} 1620 1430 0 0 {name=p140 lab=rn}
-C {lab_pin.sym} 1620 1400 0 0 {name=p141 lab=vss}
-T {MFN replica 4u/2u, sets ABN} 1640 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1400 0 0 {name=MRN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 0 {name=p142 lab=rn}
-C {lab_pin.sym} 1980 1400 0 0 {name=p143 lab=rn}
-C {lab_pin.sym} 2020 1430 0 0 {name=p144 lab=vss}
-C {lab_pin.sym} 2020 1400 0 0 {name=p145 lab=vss}
-T {MON replica 4u/2u at I/4, also the gate of MT} 2040 1390 0 0 0.2 0.2 {}
+T {3.4 pF to GP only, sets UGF near 2 MHz with 28 uS input gm} 2040 790 0 0 0.2 0.2 {}
+T {Class-AB bias stacks} 0 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MRP l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 0 {name=p96 lab=rp}
+C {lab_pin.sym} -20 1000 0 0 {name=p97 lab=rp}
+C {lab_pin.sym} 20 970 0 0 {name=p98 lab=vdd}
+C {lab_pin.sym} 20 1000 0 0 {name=p99 lab=vdd}
+T {MOP replica 10u/1u at I/4} 40 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MAP l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=p100 lab=abp}
+C {lab_pin.sym} 380 1000 0 0 {name=p101 lab=abp}
+C {lab_pin.sym} 420 970 0 0 {name=p102 lab=rp}
+C {lab_pin.sym} 420 1000 0 0 {name=p103 lab=vdd}
+T {MFP replica 8u/2u, sets ABP} 440 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MPS1 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=p104 lab=abp}
+C {lab_pin.sym} 780 1000 0 0 {name=p105 lab=nbias}
+C {lab_pin.sym} 820 1030 0 0 {name=p106 lab=pk1}
+C {lab_pin.sym} 820 1000 0 0 {name=p107 lab=vss}
+T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 840 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MPS2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=p108 lab=pk1}
+C {lab_pin.sym} 1180 1000 0 0 {name=p109 lab=nbias}
+C {lab_pin.sym} 1220 1030 0 0 {name=p110 lab=pk2}
+C {lab_pin.sym} 1220 1000 0 0 {name=p111 lab=vss}
+T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 1240 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MPS3 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=p112 lab=pk2}
+C {lab_pin.sym} 1580 1000 0 0 {name=p113 lab=nbias}
+C {lab_pin.sym} 1620 1030 0 0 {name=p114 lab=pk3}
+C {lab_pin.sym} 1620 1000 0 0 {name=p115 lab=vss}
+T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 1640 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=MPS4 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=p116 lab=pk3}
+C {lab_pin.sym} 1980 1000 0 0 {name=p117 lab=nbias}
+C {lab_pin.sym} 2020 1030 0 0 {name=p118 lab=vss}
+C {lab_pin.sym} 2020 1000 0 0 {name=p119 lab=vss}
+T {unit 2u/8u on nbias, four in series sink I/4 from the PMOS stack} 2040 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MNS1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=p120 lab=nk1}
+C {lab_pin.sym} -20 1200 0 0 {name=p121 lab=pbias}
+C {lab_pin.sym} 20 1170 0 0 {name=p122 lab=vdd}
+C {lab_pin.sym} 20 1200 0 0 {name=p123 lab=vdd}
+T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 40 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MNS2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 0 {name=p124 lab=nk2}
+C {lab_pin.sym} 380 1200 0 0 {name=p125 lab=pbias}
+C {lab_pin.sym} 420 1170 0 0 {name=p126 lab=nk1}
+C {lab_pin.sym} 420 1200 0 0 {name=p127 lab=vdd}
+T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 440 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MNS3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 0 {name=p128 lab=nk3}
+C {lab_pin.sym} 780 1200 0 0 {name=p129 lab=pbias}
+C {lab_pin.sym} 820 1170 0 0 {name=p130 lab=nk2}
+C {lab_pin.sym} 820 1200 0 0 {name=p131 lab=vdd}
+T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 840 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MNS4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 0 {name=p132 lab=abn}
+C {lab_pin.sym} 1180 1200 0 0 {name=p133 lab=pbias}
+C {lab_pin.sym} 1220 1170 0 0 {name=p134 lab=nk3}
+C {lab_pin.sym} 1220 1200 0 0 {name=p135 lab=vdd}
+T {unit 4u/4u on pbias, four in series source I/4 into the NMOS stack} 1240 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MAN l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=p136 lab=abn}
+C {lab_pin.sym} 1580 1200 0 0 {name=p137 lab=abn}
+C {lab_pin.sym} 1620 1230 0 0 {name=p138 lab=rn}
+C {lab_pin.sym} 1620 1200 0 0 {name=p139 lab=vss}
+T {MFN replica 4u/2u, sets ABN} 1640 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MRN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 0 {name=p140 lab=rn}
+C {lab_pin.sym} 1980 1200 0 0 {name=p141 lab=rn}
+C {lab_pin.sym} 2020 1230 0 0 {name=p142 lab=vss}
+C {lab_pin.sym} 2020 1200 0 0 {name=p143 lab=vss}
+T {MON replica 4u/2u at I/4, also the gate of MT} 2040 1190 0 0 0.2 0.2 {}

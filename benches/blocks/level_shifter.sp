@@ -1,0 +1,78 @@
+level_shifter standalone bench
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../../netlist/level_shifter.spice
+
+.param vdd_v=3.3 vddd_v=1.2
+.temp 27
+.csparam vdd_v={vdd_v}
+.csparam vddd_v={vddd_v}
+.option method=gear reltol=1e-4
+
+* vdd ramps over 1 ms with vddd absent, vddd arrives 100 us later
+vdd vdd 0 pwl(0 0 1m {vdd_v})
+vddd vddd 0 pwl(0 0 1.1m 0 1.11m {vddd_v})
+vwell well 0 {vdd_v}
+vmid mid 0 1.5
+
+* input from a vddd buffer, 1 ns edges through 1k
+vsrc src 0 pwl(0 0 1.2m 0 1.200001m {vddd_v} 1.21m {vddd_v} 1.210001m 0)
+rsrc src a 1k
+xbuf in a vddd 0 sg13g2_buf_1
+
+xdut in out out_b vddd vdd 0 level_shifter
+
+* trim switch loads, 100k rppd into a 400u/0.4u gate
+xrout out gout 0 rppd w=0.5u l=195u m=1 b=0
+xmout mid gout mid well sg13_hv_pmos w=400u l=0.4u ng=40 m=1
+xroutb out_b goutb 0 rppd w=0.5u l=195u m=1 b=0
+xmoutb mid goutb mid well sg13_hv_pmos w=400u l=0.4u ng=40 m=1
+
+.control
+set num_threads=1
+echo "running vdd ramp, vddd arrival and one pulse on in"
+tran 2n 1.22m 0 20n
+let vin_half = vddd_v / 2
+let vout_half = vdd_v / 2
+let vout_hi = 0.9 * vdd_v
+let vout_lo = 0.1 * vdd_v
+
+* vddd absent
+meas tran out_ramp_max max v(out) from=0 to=1.1m
+meas tran out_absent find v(out) at=1.05m
+meas tran outb_absent find v(out_b) at=1.05m
+
+* edges of in, to half swing at the pins and to 90 % at the switch gates
+meas tran d_out_r trig v(in) val=$&vin_half rise=1 td=1.15m targ v(out) val=$&vout_half rise=1 td=1.15m
+meas tran d_outb_f trig v(in) val=$&vin_half rise=1 td=1.15m targ v(out_b) val=$&vout_half fall=1 td=1.15m
+meas tran d_out_f trig v(in) val=$&vin_half fall=1 td=1.15m targ v(out) val=$&vout_half fall=1 td=1.15m
+meas tran d_outb_r trig v(in) val=$&vin_half fall=1 td=1.15m targ v(out_b) val=$&vout_half rise=1 td=1.15m
+meas tran s_r trig v(in) val=$&vin_half rise=1 td=1.15m targ v(gout) val=$&vout_hi rise=1 td=1.15m
+meas tran s_f trig v(in) val=$&vin_half fall=1 td=1.15m targ v(gout) val=$&vout_lo fall=1 td=1.15m
+
+* static supply currents, 5 us windows in each state
+meas tran i_hi avg i(vdd) from=1.205m to=1.21m
+meas tran i_lo avg i(vdd) from=1.215m to=1.22m
+meas tran id_hi avg i(vddd) from=1.205m to=1.21m
+meas tran id_lo avg i(vddd) from=1.215m to=1.22m
+
+* larger of two values
+let d_rise = (d_out_r + d_outb_f + abs(d_out_r - d_outb_f)) / 2
+let d_fall = (d_out_f + d_outb_r + abs(d_out_f - d_outb_r)) / 2
+let delay_ns = 1e9 * (d_rise + d_fall + abs(d_rise - d_fall)) / 2
+let settle_ns = 1e9 * (s_r + s_f + abs(s_r - s_f)) / 2
+let idd_static_na = 1e9 * (abs(i_hi) + abs(i_lo) + abs(abs(i_hi) - abs(i_lo))) / 2
+let iddd_static_na = 1e9 * (abs(id_hi) + abs(id_lo) + abs(abs(id_hi) - abs(id_lo))) / 2
+let out_vddd_absent_v = out_ramp_max
+let out_b_vddd_absent_v = outb_absent
+echo "delay_ns = $&delay_ns"
+echo "settle_ns = $&settle_ns"
+echo "idd_static_na = $&idd_static_na"
+echo "iddd_static_na = $&iddd_static_na"
+echo "out_vddd_absent_v = $&out_vddd_absent_v"
+echo "out_b_vddd_absent_v = $&out_b_vddd_absent_v"
+.endc
+.end

@@ -1,0 +1,161 @@
+test_mux standalone bench
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../netlist/test_mux.spice
+
+.param vdd_v=3.3
+.temp 27
+.csparam vdd_v={vdd_v}
+.option method=gear reltol=1e-5
+
+* supplies and source models
+vdd vdd 0 {vdd_v}
+vvref vrefs 0 1.25
+.subckt nodes vref a1 pb b3 b2 vrefs
+rvref vrefs vref 300
+cvref vref 0 10p
+va1 a1s 0 0.79
+ra1 a1s a1 100k
+vpb pbs 0 2.8
+rpb pbs pb 100k
+vb3 b3s 0 1.57
+rb3 b3s b3 100k
+vb2 b2s 0 1.4
+rb2 b2s b2 100k
+.ends
+
+* enables, 10 ns edges through 1k
+.param tr=10n
+.func up(t1) {pwl(time, 0, 0, t1, 0, t1+tr, vdd_v)}
+
+* bench A: vref from a pin at 0 V, then pb, then b3 from 2.8 V
+xna vrefa a1a pba b3a b2a vrefs nodes
+xa vrefa a1a pba b3a b2a pina ea0 ea1 ea2 ea3 ea4 vdd 0 test_mux
+rpina pina 0 10meg
+cpina pina 0 50p
+vea0 sa0 0 pwl(0 0 5u 0 5.01u {vdd_v} 45u {vdd_v} 45.01u 0)
+vea2 sa2 0 pwl(0 0 45u 0 45.01u {vdd_v} 600u {vdd_v} 600.01u 0)
+vea3 sa3 0 pwl(0 0 600u 0 600.01u {vdd_v})
+rea0 sa0 ea0 1k
+rea2 sa2 ea2 1k
+rea3 sa3 ea3 1k
+rea1 ea1 0 1k
+rea4 ea4 0 1k
+
+* bench B: a1 from a pin at 0 V, then b2, then vref
+xnb vrefb a1b pbb b3b b2b vrefs nodes
+xb vrefb a1b pbb b3b b2b pinb eb0 eb1 eb2 eb3 eb4 vdd 0 test_mux
+rpinb pinb 0 10meg
+cpinb pinb 0 50p
+veb1 sb1 0 pwl(0 0 5u 0 5.01u {vdd_v} 500u {vdd_v} 500.01u 0)
+veb4 sb4 0 pwl(0 0 500u 0 500.01u {vdd_v} 1000u {vdd_v} 1000.01u 0)
+veb0 sb0 0 pwl(0 0 1000u 0 1000.01u {vdd_v})
+reb1 sb1 eb1 1k
+reb4 sb4 eb4 1k
+reb0 sb0 eb0 1k
+reb2 eb2 0 1k
+reb3 eb3 0 1k
+
+* bench C: vref on-resistance, then every gate open with the pin at 0 V and 2.8 V
+vddc vddc 0 {vdd_v}
+vc_vref vref_c 0 1.25
+vc_a1 a1_c 0 0.63
+vc_pb pb_c 0 2.8
+vc_b3 b3_c 0 1.26
+vc_b2 b2_c 0 1.1
+vc_pin pinc_f 0 pwl(0 1.24 100u 1.24 101u 0 600u 0 601u 2.8)
+vc_meas pinc_f pinc_m 0
+rforce pinc_m pinc 1
+vc0 ec0 0 pwl(0 0 1u 0 1.01u {vdd_v} 100u {vdd_v} 100.01u 0)
+vc1 ec1 0 0
+vc2 ec2 0 0
+vc3 ec3 0 0
+vc4 ec4 0 0
+xc vref_c a1_c pb_c b3_c b2_c pinc ec0 ec1 ec2 ec3 ec4 vddc 0 test_mux
+
+.control
+set num_threads=1
+echo "running select sequences A and B and the bench C checks over 1.2 ms"
+tran 10n 1.2m 0 0.2u
+
+* vref draw and test pin error with the pin starting at 0 V
+let iva = (v(vrefs) - v(vrefa)) / 300
+meas tran vref_peak max iva from=0 to=45u
+meas tran vref_ideal find v(vrefs) at=25u
+meas tran pin_a find v(pina) at=25u
+let testpin_err_mv = 1000 * (vref_ideal - pin_a)
+let vref_peak_ua = 1e6 * vref_peak
+
+* node currents, positive out of the node into the pin
+let ia1 = (v(xnb.a1s) - v(a1b)) / 100k
+let ib3 = (v(xna.b3s) - v(b3a)) / 100k
+let ipb = (v(xna.pbs) - v(pba)) / 100k
+let ib2 = (v(xnb.b2s) - v(b2b)) / 100k
+let ia1_abs = abs(ia1)
+let ib3_abs = abs(ib3)
+let ipb_abs = abs(ipb)
+let ib2_abs = abs(ib2)
+meas tran a1_peak max ia1_abs from=0 to=500u
+meas tran b3_peak max ib3_abs from=590u to=1.2m
+meas tran pb_peak max ipb_abs from=0 to=1.2m
+meas tran b2_peak max ib2_abs from=0 to=1.2m
+meas tran pin_a1 find v(pinb) at=495u
+meas tran pin_pb find v(pina) at=595u
+meas tran pin_b3 find v(pina) at=1.2m
+meas tran pin_b2 find v(pinb) at=995u
+
+* settled on-resistance, from the 10M load current
+meas tran node_a1 find v(a1b) at=495u
+meas tran node_pb find v(pba) at=595u
+meas tran node_b3 find v(b3a) at=1.2m
+meas tran node_b2 find v(b2b) at=995u
+let ron_a1_kohm = (node_a1 - pin_a1) / pin_a1 * 1e4
+let ron_pb_kohm = (node_pb - pin_pb) / pin_pb * 1e4
+let ron_b3_kohm = (node_b3 - pin_b3) / pin_b3 * 1e4
+let ron_b2_kohm = (node_b2 - pin_b2) / pin_b2 * 1e4
+let node_peak_ua = 1e6 * (a1_peak + b3_peak + abs(a1_peak - b3_peak)) / 2
+let pb_peak_ua = 1e6 * pb_peak
+let b2_peak_ua = 1e6 * b2_peak
+echo "vref_peak_ua = $&vref_peak_ua"
+echo "testpin_err_mv = $&testpin_err_mv"
+echo "node_peak_ua = $&node_peak_ua"
+echo "pb_peak_ua = $&pb_peak_ua"
+echo "b2_peak_ua = $&b2_peak_ua"
+echo "pin_a1_v = $&pin_a1"
+echo "pin_pb_v = $&pin_pb"
+echo "pin_b3_v = $&pin_b3"
+echo "pin_b2_v = $&pin_b2"
+echo "ron_a1_kohm = $&ron_a1_kohm"
+echo "ron_pb_kohm = $&ron_pb_kohm"
+echo "ron_b3_kohm = $&ron_b3_kohm"
+echo "ron_b2_kohm = $&ron_b2_kohm"
+
+* gate opening after the enable falls
+let half = vdd_v / 2
+let vtn = 0.3
+let vtp = vdd_v - 0.3
+meas tran open0 trig v(ea0) val=$&half fall=1 targ v(xa.g0) val=$&vtn fall=1
+meas tran open2 trig v(ea2) val=$&half fall=1 targ v(xa.g2) val=$&vtp rise=1 td=500u
+meas tran open1 trig v(eb1) val=$&half fall=1 targ v(xb.g1) val=$&vtn fall=1
+meas tran open4 trig v(eb4) val=$&half fall=1 targ v(xb.g4) val=$&vtn fall=1
+let open_a = (open0 + open2 + abs(open0 - open2)) / 2
+let open_b = (open1 + open4 + abs(open1 - open4)) / 2
+let open_ns = 1e9 * (open_a + open_b + abs(open_a - open_b)) / 2
+echo "open_ns = $&open_ns"
+
+* bench C
+meas tran ivc avg i(vc_meas) from=80u to=100u
+meas tran gate_c find v(xc.g0) at=100u
+let ron_vref_kohm = 0.01 / abs(ivc) / 1000
+echo "ron_vref_kohm = $&ron_vref_kohm"
+echo "ron_vref_gate_v = $&gate_c"
+meas tran leak_lo avg i(vc_meas) from=500u to=600u
+meas tran leak_hi avg i(vc_meas) from=1.1m to=1.2m
+meas tran idle avg i(vddc) from=500u to=600u
+let leak_na = 1e9 * (abs(leak_lo) + abs(leak_hi) + abs(abs(leak_lo) - abs(leak_hi))) / 2
+let idle_ua = 1e6 * abs(idle)
+echo "leak_na = $&leak_na"
+echo "idle_ua = $&idle_ua"
+.endc
+.end

@@ -1,0 +1,92 @@
+jabtrim test port codes
+
+.include $ROOT/spice/bandgap_core.spice
+.include $ROOT/spice/jabtrim.spice
+
+* Supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* Static trim pins at the middle code 10000
+rtr4 vddd trim4 1k
+rtr3 trim3 0 1k
+rtr2 trim2 0 1k
+rtr1 trim1 0 1k
+rtr0 trim0 0 1k
+
+* Tester: reset, then 010, 011, 100, 011, 101, 011 and 010, each after the last
+vtrst trst_src 0 pwl(0 0 2u 0 2.002u {vddd})
+vtck tck_src 0 pwl(0.0n 0 10000.0n 0 10002.0n {vddd} 10050.0n {vddd} 10052.0n 0 10100.0n 0 10102.0n
++ {vddd} 10150.0n {vddd} 10152.0n 0 10200.0n 0 10202.0n {vddd} 10250.0n {vddd} 10252.0n 0 10300.0n 0
++ 10302.0n {vddd} 10350.0n {vddd} 10352.0n 0 35000.0n 0 35002.0n {vddd} 35050.0n {vddd} 35052.0n 0
++ 35100.0n 0 35102.0n {vddd} 35150.0n {vddd} 35152.0n 0 35200.0n 0 35202.0n {vddd} 35250.0n {vddd}
++ 35252.0n 0 35300.0n 0 35302.0n {vddd} 35350.0n {vddd} 35352.0n 0 60000.0n 0 60002.0n {vddd} 60050.0n
++ {vddd} 60052.0n 0 60100.0n 0 60102.0n {vddd} 60150.0n {vddd} 60152.0n 0 60200.0n 0 60202.0n {vddd}
++ 60250.0n {vddd} 60252.0n 0 60300.0n 0 60302.0n {vddd} 60350.0n {vddd} 60352.0n 0 85000.0n 0 85002.0n
++ {vddd} 85050.0n {vddd} 85052.0n 0 85100.0n 0 85102.0n {vddd} 85150.0n {vddd} 85152.0n 0 85200.0n 0
++ 85202.0n {vddd} 85250.0n {vddd} 85252.0n 0 85300.0n 0 85302.0n {vddd} 85350.0n {vddd} 85352.0n 0
++ 110000.0n 0 110002.0n {vddd} 110050.0n {vddd} 110052.0n 0 110100.0n 0 110102.0n {vddd} 110150.0n
++ {vddd} 110152.0n 0 110200.0n 0 110202.0n {vddd} 110250.0n {vddd} 110252.0n 0 110300.0n 0 110302.0n
++ {vddd} 110350.0n {vddd} 110352.0n 0 135000.0n 0 135002.0n {vddd} 135050.0n {vddd} 135052.0n 0
++ 135100.0n 0 135102.0n {vddd} 135150.0n {vddd} 135152.0n 0 135200.0n 0 135202.0n {vddd} 135250.0n
++ {vddd} 135252.0n 0 135300.0n 0 135302.0n {vddd} 135350.0n {vddd} 135352.0n 0 160000.0n 0 160002.0n
++ {vddd} 160050.0n {vddd} 160052.0n 0 160100.0n 0 160102.0n {vddd} 160150.0n {vddd} 160152.0n 0
++ 160200.0n 0 160202.0n {vddd} 160250.0n {vddd} 160252.0n 0 160300.0n 0 160302.0n {vddd} 160350.0n
++ {vddd} 160352.0n 0)
+vtdi tdi_src 0 pwl(0.0n 0 9950.0n 0 9952.0n 0 10050.0n 0 10052.0n {vddd} 10150.0n {vddd} 10152.0n 0
++ 10250.0n 0 10252.0n 0 34950.0n 0 34952.0n 0 35050.0n 0 35052.0n {vddd} 35150.0n {vddd} 35152.0n
++ {vddd} 35250.0n {vddd} 35252.0n 0 59950.0n 0 59952.0n {vddd} 60050.0n {vddd} 60052.0n 0 60150.0n 0
++ 60152.0n 0 60250.0n 0 60252.0n 0 84950.0n 0 84952.0n 0 85050.0n 0 85052.0n {vddd} 85150.0n {vddd}
++ 85152.0n {vddd} 85250.0n {vddd} 85252.0n 0 109950.0n 0 109952.0n {vddd} 110050.0n {vddd} 110052.0n 0
++ 110150.0n 0 110152.0n {vddd} 110250.0n {vddd} 110252.0n 0 134950.0n 0 134952.0n 0 135050.0n 0
++ 135052.0n {vddd} 135150.0n {vddd} 135152.0n {vddd} 135250.0n {vddd} 135252.0n 0 159950.0n 0
++ 159952.0n 0 160050.0n 0 160052.0n {vddd} 160150.0n {vddd} 160152.0n 0 160250.0n 0 160252.0n 0)
+vtld tld_src 0 pwl(0.0n 0 10250.0n 0 10252.0n {vddd} 10350.0n {vddd} 10352.0n 0 35250.0n 0 35252.0n
++ {vddd} 35350.0n {vddd} 35352.0n 0 60250.0n 0 60252.0n {vddd} 60350.0n {vddd} 60352.0n 0 85250.0n 0
++ 85252.0n {vddd} 85350.0n {vddd} 85352.0n 0 110250.0n 0 110252.0n {vddd} 110350.0n {vddd} 110352.0n 0
++ 135250.0n 0 135252.0n {vddd} 135350.0n {vddd} 135352.0n 0 160250.0n 0 160252.0n {vddd} 160350.0n
++ {vddd} 160352.0n 0)
+
+* Register in Icarus, behind the tester's pins and the register's output bridges
+* Use one threshold, because an edge through the unknown band reads as two posedges in Verilog
+.model tester_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n)
+.model register_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
+.model test_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_register.vvp"]
+ain [trst_src tld_src tdi_src tck_src] [trst_d tld_d tdi_d tck_d] tester_in
+areg [trst_d tld_d tdi_d tck_d] [tdo_d en4_d en3_d en2_d en1_d en0_d] test_register
+aout [en4_d en3_d en2_d en1_d en0_d] [sel4_src sel3_src sel2_src sel1_src sel0_src] register_out
+
+* Register output drive
+rsel0 sel0_src sel0 500
+rsel1 sel1_src sel1 500
+rsel2 sel2_src sel2 500
+rsel3 sel3_src sel3 500
+rsel4 sel4_src sel4 500
+
+* Macro and the tester's load on the test pin
+xdut vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 0 jabtrim
+rpin atest 0 10meg
+cpin atest 0 50p
+
+.nodeset v(xdut.pb)='vdd-1.2' v(vref)=1.25 v(xdut.a1)=0.71 v(xdut.xcore.a2)=1.41 v(xdut.b3)=1.41 v(xdut.xcore.x)=0.71 v(xdut.xcore.m1g)=0.4 v(xdut.xcore.sense)={vdd}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vref) v(atest)
+tran 20n 185u
+
+* VREF must hold while every code is selected after a pin at 0 V or at PB
+meas tran vref_start find v(vref) at=10.25u
+meas tran vref_min min v(vref) from=10u to=185u
+meas tran vref_max max v(vref) from=10u to=185u
+let low = (vref_start - vref_min) * 1e3
+let high = (vref_max - vref_start) * 1e3
+let shifts = vector(2)
+let shifts[0] = low
+let shifts[1] = high
+let vref_hold_mv = vecmax(shifts)
+echo "vref_v = $&vref_start"
+echo "vref_hold_mv = $&vref_hold_mv"
+.endc
+.end

@@ -1,0 +1,553 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vref}
+C {iopin.sym} -400 20 0 0 {name=p2 lab=a1}
+C {iopin.sym} -400 40 0 0 {name=p3 lab=pb}
+C {iopin.sym} -400 60 0 0 {name=p4 lab=b3}
+C {iopin.sym} -400 80 0 0 {name=p5 lab=b2}
+C {iopin.sym} -400 100 0 0 {name=p6 lab=atest}
+C {iopin.sym} -400 120 0 0 {name=p7 lab=en0}
+C {iopin.sym} -400 140 0 0 {name=p8 lab=en1}
+C {iopin.sym} -400 160 0 0 {name=p9 lab=en2}
+C {iopin.sym} -400 180 0 0 {name=p10 lab=en3}
+C {iopin.sym} -400 200 0 0 {name=p11 lab=en4}
+C {iopin.sym} -400 220 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 240 0 0 {name=p13 lab=vss}
+T {Ramp current reference, on while any enable is high} 0 -120 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MREF l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 280 0 0 {name=p14 lab=pr}
+C {lab_pin.sym} -20 250 0 0 {name=p15 lab=pr}
+C {lab_pin.sym} 20 220 0 0 {name=p16 lab=vdd}
+C {lab_pin.sym} 20 250 0 0 {name=p17 lab=vdd}
+T {MREF: 4u/1u diode, about 6 uA} 45 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 250 0 0 {name=RREF1 w=0.5u l=195u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 220 0 0 {name=p18 lab=pr}
+C {lab_pin.sym} 500 280 0 0 {name=p19 lab=rr1}
+T {RREF1: 100k, 400k in all} 545 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=RREF2 w=0.5u l=195u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 220 0 0 {name=p20 lab=rr1}
+C {lab_pin.sym} 1000 280 0 0 {name=p21 lab=rr2}
+T {RREF2: 100k, 400k in all} 1045 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 250 0 0 {name=RREF3 w=0.5u l=195u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 220 0 0 {name=p22 lab=rr2}
+C {lab_pin.sym} 1500 280 0 0 {name=p23 lab=rr3}
+T {RREF3: 100k, 400k in all} 1545 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RREF4 w=0.5u l=195u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 220 0 0 {name=p24 lab=rr3}
+C {lab_pin.sym} 2000 280 0 0 {name=p25 lab=rre}
+T {RREF4: 100k, 400k in all} 2045 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MREN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=p26 lab=rre}
+C {lab_pin.sym} -20 500 0 0 {name=p27 lab=en0}
+C {lab_pin.sym} 20 530 0 0 {name=p28 lab=vss}
+C {lab_pin.sym} 20 500 0 0 {name=p29 lab=vss}
+T {MREN0: enable} 45 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 500 0 0 {name=MREN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 470 0 0 {name=p30 lab=rre}
+C {lab_pin.sym} 480 500 0 0 {name=p31 lab=en1}
+C {lab_pin.sym} 520 530 0 0 {name=p32 lab=vss}
+C {lab_pin.sym} 520 500 0 0 {name=p33 lab=vss}
+T {MREN1: enable} 545 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=MREN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=p34 lab=rre}
+C {lab_pin.sym} 980 500 0 0 {name=p35 lab=en2}
+C {lab_pin.sym} 1020 530 0 0 {name=p36 lab=vss}
+C {lab_pin.sym} 1020 500 0 0 {name=p37 lab=vss}
+T {MREN2: enable} 1045 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MREN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 0 {name=p38 lab=rre}
+C {lab_pin.sym} 1480 500 0 0 {name=p39 lab=en3}
+C {lab_pin.sym} 1520 530 0 0 {name=p40 lab=vss}
+C {lab_pin.sym} 1520 500 0 0 {name=p41 lab=vss}
+T {MREN3: enable} 1545 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MREN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 0 {name=p42 lab=rre}
+C {lab_pin.sym} 1980 500 0 0 {name=p43 lab=en4}
+C {lab_pin.sym} 2020 530 0 0 {name=p44 lab=vss}
+C {lab_pin.sym} 2020 500 0 0 {name=p45 lab=vss}
+T {MREN4: enable} 2045 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MNB l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 780 0 0 {name=p46 lab=nr}
+C {lab_pin.sym} -20 750 0 0 {name=p47 lab=pr}
+C {lab_pin.sym} 20 720 0 0 {name=p48 lab=vdd}
+C {lab_pin.sym} 20 750 0 0 {name=p49 lab=vdd}
+T {MNB: 1u/2u, 0.7 uA into NREF} 45 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 750 0 0 {name=NREF l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 720 0 0 {name=p50 lab=nr}
+C {lab_pin.sym} 480 750 0 0 {name=p51 lab=nr}
+C {lab_pin.sym} 520 780 0 0 {name=p52 lab=vss}
+C {lab_pin.sym} 520 750 0 0 {name=p53 lab=vss}
+T {NREF: diode for the PB ramp sink} 545 740 0 0 0.2 0.2 {}
+T {VREF: 120k precharge path, then a slow follower} 0 880 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1250 0 0 {name=MIP0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 0 {name=p54 lab=enb0}
+C {lab_pin.sym} -20 1250 0 0 {name=p55 lab=en0}
+C {lab_pin.sym} 20 1220 0 0 {name=p56 lab=vdd}
+C {lab_pin.sym} 20 1250 0 0 {name=p57 lab=vdd}
+T {MIP0} 45 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1250 0 0 {name=MIN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1220 0 0 {name=p58 lab=enb0}
+C {lab_pin.sym} 480 1250 0 0 {name=p59 lab=en0}
+C {lab_pin.sym} 520 1280 0 0 {name=p60 lab=vss}
+C {lab_pin.sym} 520 1250 0 0 {name=p61 lab=vss}
+T {MIN0} 545 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1250 0 0 {name=MD0 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1280 0 0 {name=p62 lab=md0}
+C {lab_pin.sym} 980 1250 0 0 {name=p63 lab=pr}
+C {lab_pin.sym} 1020 1220 0 0 {name=p64 lab=vdd}
+C {lab_pin.sym} 1020 1250 0 0 {name=p65 lab=vdd}
+T {MD0: 0.7 uA into CD0} 1045 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1250 0 0 {name=MDE0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1280 0 0 {name=p66 lab=d0}
+C {lab_pin.sym} 1480 1250 0 0 {name=p67 lab=enb0}
+C {lab_pin.sym} 1520 1220 0 0 {name=p68 lab=md0}
+C {lab_pin.sym} 1520 1250 0 0 {name=p69 lab=vdd}
+T {MDE0: enable} 1545 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1250 0 0 {name=CD0 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1220 0 0 {name=p70 lab=d0}
+C {lab_pin.sym} 2000 1280 0 0 {name=p71 lab=vss}
+T {CD0: 1 pF, d rises about 0.7 V/us} 2045 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MDR0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=p72 lab=d0}
+C {lab_pin.sym} -20 1500 0 0 {name=p73 lab=enb0}
+C {lab_pin.sym} 20 1530 0 0 {name=p74 lab=vss}
+C {lab_pin.sym} 20 1500 0 0 {name=p75 lab=vss}
+T {MDR0: reset} 45 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1500 0 0 {name=MDIP0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1530 0 0 {name=p76 lab=db0}
+C {lab_pin.sym} 480 1500 0 0 {name=p77 lab=d0}
+C {lab_pin.sym} 520 1470 0 0 {name=p78 lab=vdd}
+C {lab_pin.sym} 520 1500 0 0 {name=p79 lab=vdd}
+T {MDIP0} 545 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MDIN0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=p80 lab=db0}
+C {lab_pin.sym} 980 1500 0 0 {name=p81 lab=d0}
+C {lab_pin.sym} 1020 1530 0 0 {name=p82 lab=vss}
+C {lab_pin.sym} 1020 1500 0 0 {name=p83 lab=vss}
+T {MDIN0} 1045 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1500 0 0 {name=RPRE0 w=0.5u l=234u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1470 0 0 {name=p84 lab=vref}
+C {lab_pin.sym} 1500 1530 0 0 {name=p85 lab=vp0}
+T {RPRE: 120k, vref gives at most 10.4 uA into 0 V} 1545 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MPRE0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 0 {name=p86 lab=vp0}
+C {lab_pin.sym} 1980 1500 0 0 {name=p87 lab=d0}
+C {lab_pin.sym} 2020 1530 0 0 {name=p88 lab=atest}
+C {lab_pin.sym} 2020 1500 0 0 {name=p89 lab=vss}
+T {MPRE0: precharge switch} 2045 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1750 0 0 {name=MV0 l=3.6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1780 0 0 {name=p90 lab=mv0}
+C {lab_pin.sym} -20 1750 0 0 {name=p91 lab=pr}
+C {lab_pin.sym} 20 1720 0 0 {name=p92 lab=vdd}
+C {lab_pin.sym} 20 1750 0 0 {name=p93 lab=vdd}
+T {MV0: 0.2 uA into CG0} 45 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1750 0 0 {name=MVE0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1780 0 0 {name=p94 lab=g0}
+C {lab_pin.sym} 480 1750 0 0 {name=p95 lab=enb0}
+C {lab_pin.sym} 520 1720 0 0 {name=p96 lab=mv0}
+C {lab_pin.sym} 520 1750 0 0 {name=p97 lab=vdd}
+T {MVE0: enable} 545 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1750 0 0 {name=CG0 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1720 0 0 {name=p98 lab=g0}
+C {lab_pin.sym} 1000 1780 0 0 {name=p99 lab=vss}
+T {CG0: 1 pF, g0 rises about 0.2 V/us} 1045 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1750 0 0 {name=MGR0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1720 0 0 {name=p100 lab=g0}
+C {lab_pin.sym} 1480 1750 0 0 {name=p101 lab=enb0}
+C {lab_pin.sym} 1520 1780 0 0 {name=p102 lab=vss}
+C {lab_pin.sym} 1520 1750 0 0 {name=p103 lab=vss}
+T {MGR0: fast reset} 1545 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1750 0 0 {name=MSW0 l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1720 0 0 {name=p104 lab=vref}
+C {lab_pin.sym} 1980 1750 0 0 {name=p105 lab=g0}
+C {lab_pin.sym} 2020 1780 0 0 {name=p106 lab=atest}
+C {lab_pin.sym} 2020 1750 0 0 {name=p107 lab=vss}
+T {MSW0: 40u/0.5u, below 2k at 3.0 V} 2045 1740 0 0 0.2 0.2 {}
+T {a1: pin discharged, then an NMOS follower at 20 nA / 1.5 pF} 0 1880 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MIP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2280 0 0 {name=p108 lab=enb1}
+C {lab_pin.sym} -20 2250 0 0 {name=p109 lab=en1}
+C {lab_pin.sym} 20 2220 0 0 {name=p110 lab=vdd}
+C {lab_pin.sym} 20 2250 0 0 {name=p111 lab=vdd}
+T {MIP1} 45 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2250 0 0 {name=MIN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2220 0 0 {name=p112 lab=enb1}
+C {lab_pin.sym} 480 2250 0 0 {name=p113 lab=en1}
+C {lab_pin.sym} 520 2280 0 0 {name=p114 lab=vss}
+C {lab_pin.sym} 520 2250 0 0 {name=p115 lab=vss}
+T {MIN1} 545 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2250 0 0 {name=MD1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2280 0 0 {name=p116 lab=md1}
+C {lab_pin.sym} 980 2250 0 0 {name=p117 lab=pr}
+C {lab_pin.sym} 1020 2220 0 0 {name=p118 lab=vdd}
+C {lab_pin.sym} 1020 2250 0 0 {name=p119 lab=vdd}
+T {MD1: 0.7 uA into CD1} 1045 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MDE1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2280 0 0 {name=p120 lab=d1}
+C {lab_pin.sym} 1480 2250 0 0 {name=p121 lab=enb1}
+C {lab_pin.sym} 1520 2220 0 0 {name=p122 lab=md1}
+C {lab_pin.sym} 1520 2250 0 0 {name=p123 lab=vdd}
+T {MDE1: enable} 1545 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2250 0 0 {name=CD1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2220 0 0 {name=p124 lab=d1}
+C {lab_pin.sym} 2000 2280 0 0 {name=p125 lab=vss}
+T {CD1: 1 pF, d rises about 0.7 V/us} 2045 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MDR1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 0 {name=p126 lab=d1}
+C {lab_pin.sym} -20 2500 0 0 {name=p127 lab=enb1}
+C {lab_pin.sym} 20 2530 0 0 {name=p128 lab=vss}
+C {lab_pin.sym} 20 2500 0 0 {name=p129 lab=vss}
+T {MDR1: reset} 45 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2500 0 0 {name=MDIP1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2530 0 0 {name=p130 lab=db1}
+C {lab_pin.sym} 480 2500 0 0 {name=p131 lab=d1}
+C {lab_pin.sym} 520 2470 0 0 {name=p132 lab=vdd}
+C {lab_pin.sym} 520 2500 0 0 {name=p133 lab=vdd}
+T {MDIP1} 545 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2500 0 0 {name=MDIN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2470 0 0 {name=p134 lab=db1}
+C {lab_pin.sym} 980 2500 0 0 {name=p135 lab=d1}
+C {lab_pin.sym} 1020 2530 0 0 {name=p136 lab=vss}
+C {lab_pin.sym} 1020 2500 0 0 {name=p137 lab=vss}
+T {MDIN1} 1045 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2500 0 0 {name=MDA1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2470 0 0 {name=p138 lab=atest}
+C {lab_pin.sym} 1480 2500 0 0 {name=p139 lab=d1}
+C {lab_pin.sym} 1520 2530 0 0 {name=p140 lab=dd1}
+C {lab_pin.sym} 1520 2500 0 0 {name=p141 lab=vss}
+T {MDA1: discharge while d1 is between Vth and the MDIP/MDIN trip} 1545 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2500 0 0 {name=MDB1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2470 0 0 {name=p142 lab=dd1}
+C {lab_pin.sym} 1980 2500 0 0 {name=p143 lab=db1}
+C {lab_pin.sym} 2020 2530 0 0 {name=p144 lab=vss}
+C {lab_pin.sym} 2020 2500 0 0 {name=p145 lab=vss}
+T {MDB1} 2045 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2750 0 0 {name=MR1 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2780 0 0 {name=p146 lab=mr1}
+C {lab_pin.sym} -20 2750 0 0 {name=p147 lab=pr}
+C {lab_pin.sym} 20 2720 0 0 {name=p148 lab=vdd}
+C {lab_pin.sym} 20 2750 0 0 {name=p149 lab=vdd}
+T {MR1: 1/400 of the reference} 45 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2750 0 0 {name=MRE1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2780 0 0 {name=p150 lab=g1}
+C {lab_pin.sym} 480 2750 0 0 {name=p151 lab=enb1}
+C {lab_pin.sym} 520 2720 0 0 {name=p152 lab=mr1}
+C {lab_pin.sym} 520 2750 0 0 {name=p153 lab=vdd}
+T {MRE1: enable} 545 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2750 0 0 {name=CG1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2720 0 0 {name=p154 lab=g1}
+C {lab_pin.sym} 1000 2780 0 0 {name=p155 lab=vss}
+T {CG1: 1.5 pF, about 10 mV/us} 1045 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2750 0 0 {name=MGR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2720 0 0 {name=p156 lab=g1}
+C {lab_pin.sym} 1480 2750 0 0 {name=p157 lab=enb1}
+C {lab_pin.sym} 1520 2780 0 0 {name=p158 lab=vss}
+C {lab_pin.sym} 1520 2750 0 0 {name=p159 lab=vss}
+T {MGR1: fast reset} 1545 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2750 0 0 {name=MSW1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2720 0 0 {name=p160 lab=a1}
+C {lab_pin.sym} 1980 2750 0 0 {name=p161 lab=g1}
+C {lab_pin.sym} 2020 2780 0 0 {name=p162 lab=atest}
+C {lab_pin.sym} 2020 2750 0 0 {name=p163 lab=vss}
+T {MSW1: follower} 2045 2740 0 0 0.2 0.2 {}
+T {b3: pin discharged, then an NMOS follower at 20 nA / 1.5 pF} 0 2880 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3250 0 0 {name=MIP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3280 0 0 {name=p164 lab=enb3}
+C {lab_pin.sym} -20 3250 0 0 {name=p165 lab=en3}
+C {lab_pin.sym} 20 3220 0 0 {name=p166 lab=vdd}
+C {lab_pin.sym} 20 3250 0 0 {name=p167 lab=vdd}
+T {MIP3} 45 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3250 0 0 {name=MIN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3220 0 0 {name=p168 lab=enb3}
+C {lab_pin.sym} 480 3250 0 0 {name=p169 lab=en3}
+C {lab_pin.sym} 520 3280 0 0 {name=p170 lab=vss}
+C {lab_pin.sym} 520 3250 0 0 {name=p171 lab=vss}
+T {MIN3} 545 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3250 0 0 {name=MD3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3280 0 0 {name=p172 lab=md3}
+C {lab_pin.sym} 980 3250 0 0 {name=p173 lab=pr}
+C {lab_pin.sym} 1020 3220 0 0 {name=p174 lab=vdd}
+C {lab_pin.sym} 1020 3250 0 0 {name=p175 lab=vdd}
+T {MD3: 0.7 uA into CD3} 1045 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3250 0 0 {name=MDE3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3280 0 0 {name=p176 lab=d3}
+C {lab_pin.sym} 1480 3250 0 0 {name=p177 lab=enb3}
+C {lab_pin.sym} 1520 3220 0 0 {name=p178 lab=md3}
+C {lab_pin.sym} 1520 3250 0 0 {name=p179 lab=vdd}
+T {MDE3: enable} 1545 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 3250 0 0 {name=CD3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3220 0 0 {name=p180 lab=d3}
+C {lab_pin.sym} 2000 3280 0 0 {name=p181 lab=vss}
+T {CD3: 1 pF, d rises about 0.7 V/us} 2045 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3500 0 0 {name=MDR3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3470 0 0 {name=p182 lab=d3}
+C {lab_pin.sym} -20 3500 0 0 {name=p183 lab=enb3}
+C {lab_pin.sym} 20 3530 0 0 {name=p184 lab=vss}
+C {lab_pin.sym} 20 3500 0 0 {name=p185 lab=vss}
+T {MDR3: reset} 45 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3500 0 0 {name=MDIP3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3530 0 0 {name=p186 lab=db3}
+C {lab_pin.sym} 480 3500 0 0 {name=p187 lab=d3}
+C {lab_pin.sym} 520 3470 0 0 {name=p188 lab=vdd}
+C {lab_pin.sym} 520 3500 0 0 {name=p189 lab=vdd}
+T {MDIP3} 545 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3500 0 0 {name=MDIN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3470 0 0 {name=p190 lab=db3}
+C {lab_pin.sym} 980 3500 0 0 {name=p191 lab=d3}
+C {lab_pin.sym} 1020 3530 0 0 {name=p192 lab=vss}
+C {lab_pin.sym} 1020 3500 0 0 {name=p193 lab=vss}
+T {MDIN3} 1045 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3500 0 0 {name=MDA3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3470 0 0 {name=p194 lab=atest}
+C {lab_pin.sym} 1480 3500 0 0 {name=p195 lab=d3}
+C {lab_pin.sym} 1520 3530 0 0 {name=p196 lab=dd3}
+C {lab_pin.sym} 1520 3500 0 0 {name=p197 lab=vss}
+T {MDA3: discharge while d3 is between Vth and the MDIP/MDIN trip} 1545 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3500 0 0 {name=MDB3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3470 0 0 {name=p198 lab=dd3}
+C {lab_pin.sym} 1980 3500 0 0 {name=p199 lab=db3}
+C {lab_pin.sym} 2020 3530 0 0 {name=p200 lab=vss}
+C {lab_pin.sym} 2020 3500 0 0 {name=p201 lab=vss}
+T {MDB3} 2045 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3750 0 0 {name=MR3 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3780 0 0 {name=p202 lab=mr3}
+C {lab_pin.sym} -20 3750 0 0 {name=p203 lab=pr}
+C {lab_pin.sym} 20 3720 0 0 {name=p204 lab=vdd}
+C {lab_pin.sym} 20 3750 0 0 {name=p205 lab=vdd}
+T {MR3: 1/400 of the reference} 45 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3750 0 0 {name=MRE3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3780 0 0 {name=p206 lab=g3}
+C {lab_pin.sym} 480 3750 0 0 {name=p207 lab=enb3}
+C {lab_pin.sym} 520 3720 0 0 {name=p208 lab=mr3}
+C {lab_pin.sym} 520 3750 0 0 {name=p209 lab=vdd}
+T {MRE3: enable} 545 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 3750 0 0 {name=CG3 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 3720 0 0 {name=p210 lab=g3}
+C {lab_pin.sym} 1000 3780 0 0 {name=p211 lab=vss}
+T {CG3: 1.5 pF, about 10 mV/us} 1045 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3750 0 0 {name=MGR3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3720 0 0 {name=p212 lab=g3}
+C {lab_pin.sym} 1480 3750 0 0 {name=p213 lab=enb3}
+C {lab_pin.sym} 1520 3780 0 0 {name=p214 lab=vss}
+C {lab_pin.sym} 1520 3750 0 0 {name=p215 lab=vss}
+T {MGR3: fast reset} 1545 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3750 0 0 {name=MSW3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3720 0 0 {name=p216 lab=b3}
+C {lab_pin.sym} 1980 3750 0 0 {name=p217 lab=g3}
+C {lab_pin.sym} 2020 3780 0 0 {name=p218 lab=atest}
+C {lab_pin.sym} 2020 3750 0 0 {name=p219 lab=vss}
+T {MSW3: follower} 2045 3740 0 0 0.2 0.2 {}
+T {b2: pin discharged, then an NMOS follower at 20 nA / 1.5 pF} 0 3880 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4250 0 0 {name=MIP4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4280 0 0 {name=p220 lab=enb4}
+C {lab_pin.sym} -20 4250 0 0 {name=p221 lab=en4}
+C {lab_pin.sym} 20 4220 0 0 {name=p222 lab=vdd}
+C {lab_pin.sym} 20 4250 0 0 {name=p223 lab=vdd}
+T {MIP4} 45 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4250 0 0 {name=MIN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 4220 0 0 {name=p224 lab=enb4}
+C {lab_pin.sym} 480 4250 0 0 {name=p225 lab=en4}
+C {lab_pin.sym} 520 4280 0 0 {name=p226 lab=vss}
+C {lab_pin.sym} 520 4250 0 0 {name=p227 lab=vss}
+T {MIN4} 545 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 4250 0 0 {name=MD4 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 4280 0 0 {name=p228 lab=md4}
+C {lab_pin.sym} 980 4250 0 0 {name=p229 lab=pr}
+C {lab_pin.sym} 1020 4220 0 0 {name=p230 lab=vdd}
+C {lab_pin.sym} 1020 4250 0 0 {name=p231 lab=vdd}
+T {MD4: 0.7 uA into CD4} 1045 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 4250 0 0 {name=MDE4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 4280 0 0 {name=p232 lab=d4}
+C {lab_pin.sym} 1480 4250 0 0 {name=p233 lab=enb4}
+C {lab_pin.sym} 1520 4220 0 0 {name=p234 lab=md4}
+C {lab_pin.sym} 1520 4250 0 0 {name=p235 lab=vdd}
+T {MDE4: enable} 1545 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 4250 0 0 {name=CD4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 4220 0 0 {name=p236 lab=d4}
+C {lab_pin.sym} 2000 4280 0 0 {name=p237 lab=vss}
+T {CD4: 1 pF, d rises about 0.7 V/us} 2045 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4500 0 0 {name=MDR4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4470 0 0 {name=p238 lab=d4}
+C {lab_pin.sym} -20 4500 0 0 {name=p239 lab=enb4}
+C {lab_pin.sym} 20 4530 0 0 {name=p240 lab=vss}
+C {lab_pin.sym} 20 4500 0 0 {name=p241 lab=vss}
+T {MDR4: reset} 45 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 4500 0 0 {name=MDIP4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 4530 0 0 {name=p242 lab=db4}
+C {lab_pin.sym} 480 4500 0 0 {name=p243 lab=d4}
+C {lab_pin.sym} 520 4470 0 0 {name=p244 lab=vdd}
+C {lab_pin.sym} 520 4500 0 0 {name=p245 lab=vdd}
+T {MDIP4} 545 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 4500 0 0 {name=MDIN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4470 0 0 {name=p246 lab=db4}
+C {lab_pin.sym} 980 4500 0 0 {name=p247 lab=d4}
+C {lab_pin.sym} 1020 4530 0 0 {name=p248 lab=vss}
+C {lab_pin.sym} 1020 4500 0 0 {name=p249 lab=vss}
+T {MDIN4} 1045 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 4500 0 0 {name=MDA4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 4470 0 0 {name=p250 lab=atest}
+C {lab_pin.sym} 1480 4500 0 0 {name=p251 lab=d4}
+C {lab_pin.sym} 1520 4530 0 0 {name=p252 lab=dd4}
+C {lab_pin.sym} 1520 4500 0 0 {name=p253 lab=vss}
+T {MDA4: discharge while d4 is between Vth and the MDIP/MDIN trip} 1545 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4500 0 0 {name=MDB4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4470 0 0 {name=p254 lab=dd4}
+C {lab_pin.sym} 1980 4500 0 0 {name=p255 lab=db4}
+C {lab_pin.sym} 2020 4530 0 0 {name=p256 lab=vss}
+C {lab_pin.sym} 2020 4500 0 0 {name=p257 lab=vss}
+T {MDB4} 2045 4490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4750 0 0 {name=MR4 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4780 0 0 {name=p258 lab=mr4}
+C {lab_pin.sym} -20 4750 0 0 {name=p259 lab=pr}
+C {lab_pin.sym} 20 4720 0 0 {name=p260 lab=vdd}
+C {lab_pin.sym} 20 4750 0 0 {name=p261 lab=vdd}
+T {MR4: 1/400 of the reference} 45 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 4750 0 0 {name=MRE4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 4780 0 0 {name=p262 lab=g4}
+C {lab_pin.sym} 480 4750 0 0 {name=p263 lab=enb4}
+C {lab_pin.sym} 520 4720 0 0 {name=p264 lab=mr4}
+C {lab_pin.sym} 520 4750 0 0 {name=p265 lab=vdd}
+T {MRE4: enable} 545 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 4750 0 0 {name=CG4 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 4720 0 0 {name=p266 lab=g4}
+C {lab_pin.sym} 1000 4780 0 0 {name=p267 lab=vss}
+T {CG4: 1.5 pF, about 10 mV/us} 1045 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 4750 0 0 {name=MGR4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 4720 0 0 {name=p268 lab=g4}
+C {lab_pin.sym} 1480 4750 0 0 {name=p269 lab=enb4}
+C {lab_pin.sym} 1520 4780 0 0 {name=p270 lab=vss}
+C {lab_pin.sym} 1520 4750 0 0 {name=p271 lab=vss}
+T {MGR4: fast reset} 1545 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4750 0 0 {name=MSW4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4720 0 0 {name=p272 lab=b2}
+C {lab_pin.sym} 1980 4750 0 0 {name=p273 lab=g4}
+C {lab_pin.sym} 2020 4780 0 0 {name=p274 lab=atest}
+C {lab_pin.sym} 2020 4750 0 0 {name=p275 lab=vss}
+T {MSW4: follower} 2045 4740 0 0 0.2 0.2 {}
+T {pb: pin held at vdd until a replica of MSW2 conducts, then a PMOS follower} 0 4880 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5250 0 0 {name=MIP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5280 0 0 {name=p276 lab=enb2}
+C {lab_pin.sym} -20 5250 0 0 {name=p277 lab=en2}
+C {lab_pin.sym} 20 5220 0 0 {name=p278 lab=vdd}
+C {lab_pin.sym} 20 5250 0 0 {name=p279 lab=vdd}
+T {MIP2} 45 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 5250 0 0 {name=MIN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 5220 0 0 {name=p280 lab=enb2}
+C {lab_pin.sym} 480 5250 0 0 {name=p281 lab=en2}
+C {lab_pin.sym} 520 5280 0 0 {name=p282 lab=vss}
+C {lab_pin.sym} 520 5250 0 0 {name=p283 lab=vss}
+T {MIN2} 545 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 5250 0 0 {name=MD2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 5280 0 0 {name=p284 lab=md2}
+C {lab_pin.sym} 980 5250 0 0 {name=p285 lab=pr}
+C {lab_pin.sym} 1020 5220 0 0 {name=p286 lab=vdd}
+C {lab_pin.sym} 1020 5250 0 0 {name=p287 lab=vdd}
+T {MD2: 0.7 uA into CD2} 1045 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 5250 0 0 {name=MDE2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 5280 0 0 {name=p288 lab=d2}
+C {lab_pin.sym} 1480 5250 0 0 {name=p289 lab=enb2}
+C {lab_pin.sym} 1520 5220 0 0 {name=p290 lab=md2}
+C {lab_pin.sym} 1520 5250 0 0 {name=p291 lab=vdd}
+T {MDE2: enable} 1545 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 5250 0 0 {name=CD2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 5220 0 0 {name=p292 lab=d2}
+C {lab_pin.sym} 2000 5280 0 0 {name=p293 lab=vss}
+T {CD2: 1 pF, d rises about 0.7 V/us} 2045 5240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5500 0 0 {name=MDR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5470 0 0 {name=p294 lab=d2}
+C {lab_pin.sym} -20 5500 0 0 {name=p295 lab=enb2}
+C {lab_pin.sym} 20 5530 0 0 {name=p296 lab=vss}
+C {lab_pin.sym} 20 5500 0 0 {name=p297 lab=vss}
+T {MDR2: reset} 45 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 5500 0 0 {name=MRP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 5530 0 0 {name=p298 lab=rp2}
+C {lab_pin.sym} 480 5500 0 0 {name=p299 lab=g2}
+C {lab_pin.sym} 520 5470 0 0 {name=p300 lab=vdd}
+C {lab_pin.sym} 520 5500 0 0 {name=p301 lab=vdd}
+T {MRP2: replica of MSW2 with its source at vdd} 545 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 5500 0 0 {name=MRS2 l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 5470 0 0 {name=p302 lab=rp2}
+C {lab_pin.sym} 980 5500 0 0 {name=p303 lab=nr}
+C {lab_pin.sym} 1020 5530 0 0 {name=p304 lab=vss}
+C {lab_pin.sym} 1020 5500 0 0 {name=p305 lab=vss}
+T {MRS2: 14 nA, replica trip current} 1045 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5500 0 0 {name=MRR2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 5470 0 0 {name=p306 lab=rp2}
+C {lab_pin.sym} 1480 5500 0 0 {name=p307 lab=enb2}
+C {lab_pin.sym} 1520 5530 0 0 {name=p308 lab=vss}
+C {lab_pin.sym} 1520 5500 0 0 {name=p309 lab=vss}
+T {MRR2: reset} 1545 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5500 0 0 {name=MRIP2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5530 0 0 {name=p310 lab=rb2}
+C {lab_pin.sym} 1980 5500 0 0 {name=p311 lab=rp2}
+C {lab_pin.sym} 2020 5470 0 0 {name=p312 lab=vdd}
+C {lab_pin.sym} 2020 5500 0 0 {name=p313 lab=vdd}
+T {MRIP2} 2045 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5750 0 0 {name=MRIN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5720 0 0 {name=p314 lab=rb2}
+C {lab_pin.sym} -20 5750 0 0 {name=p315 lab=rp2}
+C {lab_pin.sym} 20 5780 0 0 {name=p316 lab=vss}
+C {lab_pin.sym} 20 5750 0 0 {name=p317 lab=vss}
+T {MRIN2} 45 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 5750 0 0 {name=MQA2 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 5780 0 0 {name=p318 lab=pq2}
+C {lab_pin.sym} 480 5750 0 0 {name=p319 lab=d2}
+C {lab_pin.sym} 520 5720 0 0 {name=p320 lab=vdd}
+C {lab_pin.sym} 520 5750 0 0 {name=p321 lab=vdd}
+T {MQA2: 0.3u/4u, weak so MQN2 and MQM2 win} 545 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 5750 0 0 {name=MQB2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 5780 0 0 {name=p322 lab=pq2}
+C {lab_pin.sym} 980 5750 0 0 {name=p323 lab=rb2}
+C {lab_pin.sym} 1020 5720 0 0 {name=p324 lab=vdd}
+C {lab_pin.sym} 1020 5750 0 0 {name=p325 lab=vdd}
+T {MQB2: ends the precharge} 1045 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5750 0 0 {name=MQN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 5720 0 0 {name=p326 lab=pq2}
+C {lab_pin.sym} 1480 5750 0 0 {name=p327 lab=d2}
+C {lab_pin.sym} 1520 5780 0 0 {name=p328 lab=qm2}
+C {lab_pin.sym} 1520 5750 0 0 {name=p329 lab=vss}
+T {MQN2} 1545 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5750 0 0 {name=MQM2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5720 0 0 {name=p330 lab=qm2}
+C {lab_pin.sym} 1980 5750 0 0 {name=p331 lab=rb2}
+C {lab_pin.sym} 2020 5780 0 0 {name=p332 lab=vss}
+C {lab_pin.sym} 2020 5750 0 0 {name=p333 lab=vss}
+T {MQM2} 2045 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 6000 0 0 {name=MPC2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6030 0 0 {name=p334 lab=atest}
+C {lab_pin.sym} -20 6000 0 0 {name=p335 lab=pq2}
+C {lab_pin.sym} 20 5970 0 0 {name=p336 lab=vdd}
+C {lab_pin.sym} 20 6000 0 0 {name=p337 lab=vdd}
+T {MPC2: holds the pin at vdd} 45 5990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 6000 0 0 {name=MR2 l=25u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 5970 0 0 {name=p338 lab=g2}
+C {lab_pin.sym} 480 6000 0 0 {name=p339 lab=nr}
+C {lab_pin.sym} 520 6030 0 0 {name=p340 lab=mrn2}
+C {lab_pin.sym} 520 6000 0 0 {name=p341 lab=vss}
+T {MR2: 1/25 of NREF, about 28 nA} 545 5990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 6000 0 0 {name=MRE2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 5970 0 0 {name=p342 lab=mrn2}
+C {lab_pin.sym} 980 6000 0 0 {name=p343 lab=en2}
+C {lab_pin.sym} 1020 6030 0 0 {name=p344 lab=vss}
+C {lab_pin.sym} 1020 6000 0 0 {name=p345 lab=vss}
+T {MRE2: enable} 1045 5990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 6000 0 0 {name=CG2 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 5970 0 0 {name=p346 lab=g2}
+C {lab_pin.sym} 1500 6030 0 0 {name=p347 lab=vdd}
+T {CG2: 1.5 pF, about 18 mV/us, faster than the 10M droop} 1545 5990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 6000 0 0 {name=MGR2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 6030 0 0 {name=p348 lab=g2}
+C {lab_pin.sym} 1980 6000 0 0 {name=p349 lab=en2}
+C {lab_pin.sym} 2020 5970 0 0 {name=p350 lab=vdd}
+C {lab_pin.sym} 2020 6000 0 0 {name=p351 lab=vdd}
+T {MGR2: fast reset to vdd} 2045 5990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 6250 0 0 {name=MSW2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6280 0 0 {name=p352 lab=pb}
+C {lab_pin.sym} -20 6250 0 0 {name=p353 lab=g2}
+C {lab_pin.sym} 20 6220 0 0 {name=p354 lab=atest}
+C {lab_pin.sym} 20 6250 0 0 {name=p355 lab=vdd}
+T {MSW2: follower} 45 6240 0 0 0.2 0.2 {}
