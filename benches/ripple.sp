@@ -4,7 +4,8 @@ jabtrim supply ripple
 .include $ROOT/spice/jabtrim.spice
 
 * Supply square wave through 10 ohms, vddd steady
-vdd vdd_src 0 pulse({vdd-0.05} {vdd+0.05} 0 1n 1n 24n 50n)
+* Start at the high level, because the operating point at the low level fails to converge at slow_cold
+vdd vdd_src 0 pulse({vdd+0.05} {vdd-0.05} 0 1n 1n 24n 50n)
 rsupply vdd_src vdd 10
 vddd vddd 0 {vddd}
 

@@ -5,8 +5,8 @@ MIDDLE_CODE = 16
 
 # Zero-TC voltage and step of the typical corner, from
 # `python3 -m jabtrim.trim_bench --characterise` at tt (see the README's results).
-V_STAR = 1.2507
-STEP_V = 3.8e-3
+V_STAR = 1.2529
+STEP_V = 4.01e-3
 
 
 def pick_code(reading_v, v_star=V_STAR, step_v=STEP_V, middle=MIDDLE_CODE):

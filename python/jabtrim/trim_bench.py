@@ -113,9 +113,9 @@ def read_sweep(path):
 
 
 def vref_at_codes(folder, codes):
-    """VREF of the core at the corner's temperature for several codes."""
+    """VREF of the core at the trim temperature, 27 C, for several codes."""
     supply = float(os.environ.get("SIGNOFF_VDD", "3.3"))
-    lines = []
+    lines = ["option temp=27"]
     for code in codes:
         for k in range(5):
             lines.append(f"alter vt{k} dc={supply * ((code >> k) & 1)}")
@@ -173,7 +173,7 @@ def main(argv=None):
     print(f"vref_trimmed_v = {v_nominal:.6f}")
     print(f"tc_ppm = {trim.box_tc_ppm(temps, volts, v_nominal):.3f}")
 
-    print("reading codes 0, 16 and 31", flush=True)
+    print("reading codes 0, 16 and 31 at 27 C", flush=True)
     low, middle, high = vref_at_codes(folder, [0, trim.MIDDLE_CODE, trim.CODES - 1])
     print(f"step_mv = {(high - low) / (trim.CODES - 1) * 1e3:.4f}")
     print(f"range_pct = {trim.range_pct(low, middle, high):.3f}")
