@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all netlist rtl test blocks clean
+.PHONY: all netlist rtl test pytest signoff macro blocks clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -24,6 +24,24 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Whole macro at the typical corner
+macro: netlist rtl
+	signoff sim signoff/jabtrim.toml macro --corner tt
+
+# Unit tests of the trim procedure and its readers
+pytest:
+	python3 -m pytest -v tests
+
+# Every configuration in signoff/, whole
+signoff: netlist rtl
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: netlist rtl pytest signoff
 
 # Run one block bench standalone at the typical corner
 blocks: $(addprefix block-,$(BLOCK_BENCHES))
