@@ -24,3 +24,83 @@ every cascode off and VREF at 0 V. The start-up copy of the mirror had no
 cascode, so it saw current and released the kick. The copy now runs through
 its own cascode on PC, so it senses current only once the cascode bias exists,
 and the kick pulls PC low as well as PB.
+
+Start-up kick held off by A1
+----------------------------
+
+With the kick pulling PB alone, the core stayed dead at the typical corner
+after a 1 ms supply ramp. A1's inputs sat near 0 V, its push-pull output held
+PB at 2.7 V against the 1u/2u pull-down, and the sense node hung at 1.3 V. The
+start-up cell now also lifts ``a2`` through a 1u/2u PMOS whose gate is the
+sense node, so A1 sees ``a2`` above ``b3`` and drives PB down together with
+the kick. A weaker 1u/8u device, tried to lower the collector-emitter peak of
+Q5, left the core dead at slow_cold and was not kept.
+
+A1's output did not follow the supply
+-------------------------------------
+
+The first A1 split its Miller capacitance between the gates of both output
+devices. The NMOS gate is referred to ``vss``, so at 10 kHz the first stage
+had to supply a current proportional to the supply, and PB followed ``vdd``
+only by about half. With loop 1's gain of 28 dB at 10 kHz the mirror's VSG
+then moved by -35 dB of the supply and the core's rejection was 35.7 dB at the
+typical corner. The Miller capacitor now goes to the PMOS output gate alone,
+and a wider input pair of the same area keeps the phase margin. The rejection
+is now 70 to 80 dB over the corners.
+
+Double clock edges in the co-simulation
+---------------------------------------
+
+The register loaded code 011 when 001 was shifted in. The tester's 2 ns
+edges passed through the analog-to-digital bridge's band between its low and
+high thresholds, where the bridge gives an unknown level, and Verilog counts
+both 0 to x and x to 1 as rising edges, so every clock edge shifted twice.
+The benches now give the bridge a single threshold of 0.6 V.
+
+Test pin after PB disturbed VREF
+--------------------------------
+
+Selecting VREF right after PB left the pin at 2.0 to 2.8 V, and the charge
+it pushed back into ``vref`` delayed the reading at slow_cold (0.6 mV without
+load, 1.7 mV with 10 pF and 2 uA on ``vref``). Every VREF select also moved
+``vref`` by 60 to 105 mV while the pin charged.
+
+Loop 2 with the tester on vref
+------------------------------
+
+While code 001 is loaded the tester's 50 pF sits on ``vref`` through the
+mux's 70 ohm. With M1 at 20u/1u loop 2 then had 54.5 degrees of phase margin
+at the typical corner. M1 is now 60u/1u, which raises its transconductance at
+the same current, and the ``loop2`` bench takes the worst margin of no load,
+10 pF and 60 pF.
+
+Mirror devices resized alone
+----------------------------
+
+The mismatch of MB against MN sets the sink current at ``y`` and reaches VREF
+through R4, which gives most of the 1.44 % sigma of VREF. Making MB and MN
+12u/12u while the other legs kept their 4u/4u units moved VREF by 18 mV,
+because a unit of another size carries another current at the same gate
+voltage. The change was not kept. The mirror must be resized as a whole, with
+PB's load and loop 1 checked again, when the corners and mismatch are closed.
+
+Trim reach at slow_cold
+-----------------------
+
+The first ladder reached only 3.85 % upward at slow_cold. The step is the
+unit segment times R4's current, which is about two thirds PTAT, so at
+-40 C the step was 3.25 mV against 3.79 mV at 27 C. A four times wider switch
+moved the reach by less than 1 mV, so switch resistance is not the cause.
+The trim is done at 27 C, so the ``trim`` bench now reads the reach at 27 C
+at each corner's process and supply, and the unit strip was lengthened from
+3.075 um to 3.25 um, which gives a 4.0 mV step and 4.7 % of reach.
+
+Offset of A2 through loop 1
+---------------------------
+
+An offset at A2's input moves ``x``, and ``y`` follows by R2/(R2+R3), a third
+of it. The current of R2, and so of Q5, falls, and because Q5's collector is
+on ``a2`` loop 1 raises the unit current to restore ``a2``. This adds about
+0.45 to the gain of 2.42 that R4/R5 and R3 give, so the offset reaches VREF
+with 2.87 against K+1 = 2.83. K and R4/R5 are set by the zero-TC voltage, so
+the ratio cannot be moved by resizing alone.

@@ -89,3 +89,107 @@ Plan review
      - degrades ripple
      - 100 kohm in each trim gate.
      - row ripple
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - SR1
+     - Trimming R4 also scales the VBE term, so the zero-TC voltage is not
+       one constant. A part whose VBE is 10 mV high keeps about 15 uV/K of
+       slope after trim, 1.9 mV over 125 C, and its true V* is 7.4 mV
+       lower.
+     - misses trim_yield
+     - Read VBE (code 010) at 27 C as well and take each part's V* from it,
+       in the trim procedure and the model alike.
+     - Fixed in the trim procedure: the ``trim`` bench reads VBE through
+       the test pin and takes V* = 1.2529 V - 0.994 (VBE - 0.70771 V). The
+       TC at slow_cold fell from 14.1 to 7.4 ppm/C. The model that must use
+       the same procedure is not built yet.
+   * - SR2
+     - Selecting VBE, PB, b3 or b2 on a discharged pin, or b3 after PB, lets
+       the pin draw or push up to 15 uA at a node that carries only 5 uA,
+       and the loops lose their operating point.
+     - breaks the test port
+     - Every mux gate turns on slowly. The a1, b3 and b2 paths pull the pin
+       to ``vss`` first and then follow the node, and the PB path holds the
+       pin at ``vdd`` and then follows PB down, so a node gives or takes
+       less than 1 uA.
+     - Fixed. Project row codes_vref_hold (``codes`` bench: 010, 011, 100,
+       011, 101, 011, 010 in turn, the first from 0 V); the ``test_mux``
+       block bench prints node_peak_ua.
+   * - SR3
+     - No load was defined for ``vref``, and 100 pF of user decoupling
+       would leave loop 2 with about 29 degrees of margin.
+     - misses pm_a2
+     - The pin table allows at most 10 pF and 2 uA on ``vref``. M1 was
+       widened to 60u/1u.
+     - Fixed. ``loop2`` takes the worst margin of no load, 10 pF and 60 pF;
+       project rows startup_loaded, vce_startup_loaded, function_loaded and
+       testpin_loaded run the ``startup`` and ``macro`` benches at full
+       load.
+
+Review of the changes made while building
+-----------------------------------------
+
+The first cut changed the start-up cell (it senses through its own cascode,
+and pulls PC and lifts ``a2`` as well as PB), the test mux (SR2), the ``vref``
+load (SR3) and A1's output stage (its output follows ``vdd``). These changes
+were reviewed against the specification in the same way, by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - CR1
+     - While code 001 is loaded the 50 pF of the tester sit on ``vref``
+       through 70 ohm. With 10 pF of load as well the follower pole falls
+       below the loop's unity gain, about 34 degrees of margin by hand.
+     - misses pm_a2
+     - M1 widened to 60u/1u; the ``loop2`` bench adds a 60 pF case.
+     - Fixed at the schematic: pm_a2 is 61.7 degrees or more at every
+       corner with 60 pF.
+   * - CR2
+     - Code 001 after 011 starts from a pin at PB. The pin pushes charge
+       into ``vref``, and the switch, once its gate passes ``vref`` plus a
+       threshold, dumps the rest in under a microsecond.
+     - misses testpin
+     - Pull the pin to ``vss`` before every VREF select, and draw a smaller,
+       steadier current from ``vref``.
+     - Shown by the ``macro`` bench at slow_cold (testpin_err3_mv).
+   * - CR3
+     - The start-up releases itself once the kick has pulled PB low, which
+       happens near vdd = 1 V on the ramp, before the core can run. In the
+       dead state with PC high, MD is off as well, so a core that stops
+       after a supply dip is never kicked again.
+     - start-up robustness
+     - Discharge the sense node from a bias that does not need the core,
+       and add a supply-dip case.
+     - The ``startup`` bench starts at every corner, with and without load.
+       Re-arming after a dip is open and listed as startup_rearm.
+   * - CR4
+     - A fixed pull-down current in A1's output would make it class A,
+       against the specification's push-pull output.
+     - breaks the specification's architecture
+     - Keep both output devices driven. The built fix moves the Miller
+       capacitor to the PMOS output gate and keeps the class-AB stage.
+     - Fixed; A1's block bench prints out_psr_db.
+   * - CR5
+     - One V* leaves the slope of VBE and resistor-ratio errors, which have
+       a PTAT shape, after trim (SR1 seen from the budget side).
+     - misses trim_yield
+     - As SR1.
+     - As SR1.

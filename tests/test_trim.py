@@ -78,3 +78,25 @@ def test_zero_tc_voltage_needs_a_crossing():
     print("slopes of one sign must fail")
     with pytest.raises(ValueError):
         trim.zero_tc_voltage([8, 24], [1.22, 1.28], [10e-6, 30e-6])
+
+
+def test_part_v_star_follows_vbe():
+    print("a VBE 10 mV high lowers V* by 9.94 mV, a low one raises it")
+    assert trim.part_v_star(trim.VBE_TYP + 0.010) == pytest.approx(trim.V_STAR - 9.94e-3)
+    assert trim.part_v_star(trim.VBE_TYP - 0.010) == pytest.approx(trim.V_STAR + 9.94e-3)
+    assert trim.part_v_star(trim.VBE_TYP) == pytest.approx(trim.V_STAR)
+
+
+def test_part_v_star_moves_the_code():
+    print("the same VREF reading gets a lower code on a part with high VBE")
+    reading = 1.2597
+    typical = trim.pick_code(reading)
+    high_vbe = trim.pick_code(reading, v_star=trim.part_v_star(trim.VBE_TYP + 0.012))
+    assert typical - high_vbe == 3
+
+
+@pytest.mark.parametrize("vbe", [0.0, 1.5, math.nan])
+def test_part_v_star_rejects_bad_readings(vbe):
+    print(f"VBE reading {vbe} must fail")
+    with pytest.raises(ValueError):
+        trim.part_v_star(vbe)

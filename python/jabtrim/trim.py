@@ -4,9 +4,24 @@ CODES = 32
 MIDDLE_CODE = 16
 
 # Zero-TC voltage and step of the typical corner, from
-# `python3 -m jabtrim.trim_bench --characterise` at tt (see the README's results).
+# `python3 -m jabtrim.trim_bench --characterise` at tt (see the README), and
+# VBE as the trim bench reads it through the test pin at tt.
 V_STAR = 1.2529
+VBE_TYP = 0.70771
 STEP_V = 4.01e-3
+
+# Change of the zero-TC voltage per volt of VBE, from the same run with the
+# bipolar models at their two corners (V* 1.24473 and 1.25887 V at VBE 0.71630
+# and 0.70207 V). Trimming R4 also scales the VBE term, so a part with a high
+# VBE has a lower V*.
+V_STAR_PER_VBE = -0.994
+
+
+def part_v_star(vbe_v, v_star=V_STAR, vbe_typ=VBE_TYP, slope=V_STAR_PER_VBE):
+    """Zero-TC voltage of one part, from its VBE read at 27 C."""
+    if vbe_v != vbe_v or not 0.3 < vbe_v < 1.0:
+        raise ValueError(f"no valid VBE reading: {vbe_v}")
+    return v_star + slope * (vbe_v - vbe_typ)
 
 
 def pick_code(reading_v, v_star=V_STAR, step_v=STEP_V, middle=MIDDLE_CODE):

@@ -54,20 +54,27 @@ set num_threads=1
 
 
 def read_through_pin(folder, code=trim.MIDDLE_CODE):
-    """VREF at 27 C as the tester sees it: mux code 001, pin into 10 Mohm."""
+    """VREF (mux code 001) and VBE (code 010) at 27 C as the tester sees them."""
+    readings = {}
+    for name, select in (("reading_v", 0), ("vbe_reading_v", 1)):
+        readings[name] = read_pin(folder, name, select, code)
+    return readings
+
+
+def read_pin(folder, name, select, code):
+    """Pin voltage into 10 Mohm with one mux enable held high, DC at 27 C."""
     trim_pins = "\n".join(
         f"vtr{k} trim{k} 0 {{vddd*{(code >> k) & 1}}}" for k in range(5)
+    )
+    selects = "\n".join(
+        f"vsel{k} sel{k} 0 {{vddd*{int(k == select)}}}" for k in range(5)
     )
     deck = f"""trim reading through the test pin
 {header()}
 vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 {trim_pins}
-vsel0 sel0 0 {{vddd}}
-vsel1 sel1 0 0
-vsel2 sel2 0 0
-vsel3 sel3 0 0
-vsel4 sel4 0 0
+{selects}
 xtop vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 0 jabtrim
 rpin atest 0 10meg
 {TOP_NODESET}
@@ -77,13 +84,11 @@ set num_threads=1
 option temp=27
 op
 let reading = v(atest)
-let internal = v(vref)
-echo "reading_v = $&reading"
-echo "internal_v = $&internal"
+echo "{name} = $&reading"
 .endc
 .end
 """
-    return read_figures(run_deck(deck, folder, "reading"), ["reading_v", "internal_v"])
+    return read_figures(run_deck(deck, folder, name), [name])[name]
 
 
 def sweep(folder, code):
@@ -147,6 +152,13 @@ def characterise(folder):
         slopes.append(slope(temps, volts))
         print(f"code {code}: VREF(27 C) {v27[-1]:.5f} V, slope {slopes[-1] * 1e6:.2f} uV/C", flush=True)
     step = (v27[-1] - v27[0]) / (codes[-1] - codes[0])
+    control = """option temp=27
+op
+let vbe = v(a1)
+echo "vbe_v = $&vbe"
+"""
+    log = run_deck(core_deck("VBE at 27 C", trim.MIDDLE_CODE, control), folder, "vbe")
+    print(f"vbe_v = {read_figures(log, ['vbe_v'])['vbe_v']:.5f}")
     print(f"v_star_v = {trim.zero_tc_voltage(codes, v27, slopes):.5f}")
     print(f"step_mv = {step * 1e3:.4f}")
 
@@ -161,10 +173,13 @@ def main(argv=None):
         characterise(folder)
         return 0
 
-    print("reading VREF through the test pin at 27 C", flush=True)
+    print("reading VREF and VBE through the test pin at 27 C", flush=True)
     reading = read_through_pin(folder)
-    code = trim.pick_code(reading["reading_v"])
+    v_star = trim.part_v_star(reading["vbe_reading_v"])
+    code = trim.pick_code(reading["reading_v"], v_star=v_star)
     print(f"reading_v = {reading['reading_v']:.6f}")
+    print(f"vbe_reading_v = {reading['vbe_reading_v']:.6f}")
+    print(f"v_star_v = {v_star:.6f}")
     print(f"code = {code}")
 
     print(f"sweeping -40 to 85 C at code {code}", flush=True)
