@@ -21,6 +21,7 @@ iload vref 0 2u
 set num_threads=1
 
 * Break loop 2 at A2's output, loop 1 closed
+* A phase of -1000 stands until each measure runs, so a lost crossing fails the row
 alter @v.xcore.vinj2[acmag]=1
 let pm_all = vector(3)
 let index = 0
@@ -30,6 +31,7 @@ foreach c 1f 10p 60p
   let loop = -v(xcore.m1g_out) / v(xcore.m1g)
   let loop_db = db(loop)
   let loop_ph = 180 / pi * cph(loop)
+  let ph_ugf = -1000
   meas ac ugf_hz when loop_db=0 fall=1
   meas ac ph_ugf find loop_ph when loop_db=0 fall=1
   let pm = 180 + ph_ugf
