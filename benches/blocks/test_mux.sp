@@ -57,6 +57,19 @@ reb0 sb0 eb0 1k
 reb2 eb2 0 1k
 reb3 eb3 0 1k
 
+* bench D: vref after pb has left the pin at 2.8 V
+xnd vrefd a1d pbd b3d b2d vrefs nodes
+xd vrefd a1d pbd b3d b2d pind ed0 ed1 ed2 ed3 ed4 vdd 0 test_mux
+rpind pind 0 10meg
+cpind pind 0 50p
+ved2 sd2 0 pwl(0 0 5u 0 5.01u {vdd_v} 200u {vdd_v} 200.01u 0)
+ved0 sd0 0 pwl(0 0 200u 0 200.01u {vdd_v})
+red2 sd2 ed2 1k
+red0 sd0 ed0 1k
+red1 ed1 0 1k
+red3 ed3 0 1k
+red4 ed4 0 1k
+
 * bench C: vref on-resistance, then every gate open with the pin at 0 V and 2.8 V
 vddc vddc 0 {vdd_v}
 vc_vref vref_c 0 1.25
@@ -76,16 +89,23 @@ xc vref_c a1_c pb_c b3_c b2_c pinc ec0 ec1 ec2 ec3 ec4 vddc 0 test_mux
 
 .control
 set num_threads=1
-echo "running select sequences A and B and the bench C checks over 1.2 ms"
+echo "running select sequences A, B and D and the bench C checks over 1.2 ms"
 tran 10n 1.2m 0 0.2u
 
-* vref draw and test pin error with the pin starting at 0 V
+* vref draw and test pin error, from a pin at 0 V (A) and at 2.8 V (D)
 let iva = (v(vrefs) - v(vrefa)) / 300
-meas tran vref_peak max iva from=0 to=45u
+let ivd = (v(vrefs) - v(vrefd)) / 300
+meas tran vref_peak_a max iva from=0 to=45u
+meas tran vref_peak_d max ivd from=195u to=240u
+meas tran vref_back_d min ivd from=195u to=240u
 meas tran vref_ideal find v(vrefs) at=25u
 meas tran pin_a find v(pina) at=25u
-let testpin_err_mv = 1000 * (vref_ideal - pin_a)
-let vref_peak_ua = 1e6 * vref_peak
+meas tran pin_d find v(pind) at=220u
+let err_a = 1000 * abs(vref_ideal - pin_a)
+let err_d = 1000 * abs(vref_ideal - pin_d)
+let testpin_err_mv = (err_a + err_d + abs(err_a - err_d)) / 2
+let vref_peak_ua = 1e6 * (vref_peak_a + vref_peak_d + abs(vref_peak_a - vref_peak_d)) / 2
+let vref_back_ua = -1e6 * vref_back_d
 
 * node currents, positive out of the node into the pin
 let ia1 = (v(xnb.a1s) - v(a1b)) / 100k
@@ -119,6 +139,9 @@ let pb_peak_ua = 1e6 * pb_peak
 let b2_peak_ua = 1e6 * b2_peak
 echo "vref_peak_ua = $&vref_peak_ua"
 echo "testpin_err_mv = $&testpin_err_mv"
+echo "testpin_err_a_mv = $&err_a"
+echo "testpin_err_d_mv = $&err_d"
+echo "vref_back_ua = $&vref_back_ua"
 echo "node_peak_ua = $&node_peak_ua"
 echo "pb_peak_ua = $&pb_peak_ua"
 echo "b2_peak_ua = $&b2_peak_ua"
