@@ -4,8 +4,9 @@ jabtrim supply ripple
 .include $ROOT/spice/jabtrim.spice
 
 * Supply square wave through 10 ohms, vddd steady
-* Start at the high level, because the operating point at the low level fails to converge at slow_cold
-vdd vdd_src 0 pulse({vdd+0.05} {vdd-0.05} 0 1n 1n 24n 50n)
+* Add the square wave on top of the DC supply, so that the operating point is the idle bench's one
+vdd vdd_dc 0 {vdd}
+vsquare vdd_src vdd_dc pulse(0 0.1 0 1n 1n 24n 50n)
 rsupply vdd_src vdd 10
 vddd vddd 0 {vddd}
 
