@@ -63,7 +63,20 @@ Test pin after PB disturbed VREF
 Selecting VREF right after PB left the pin at 2.0 to 2.8 V, and the charge
 it pushed back into ``vref`` delayed the reading at slow_cold (0.6 mV without
 load, 1.7 mV with 10 pF and 2 uA on ``vref``). Every VREF select also moved
-``vref`` by 60 to 105 mV while the pin charged.
+``vref`` by 60 to 105 mV while the pin charged. The mux now pulls the pin to
+``vss`` first on a VREF select, as for the other codes, and then charges it
+at about 7 uA through the switch working as a follower whose gate ramps at
+0.14 V/us, so the pin never passes ``vref``. The reading error is now at most
+0.031 mV and ``vref`` moves by 11 to 20 mV.
+
+Ripple bench operating point
+----------------------------
+
+The operating point of the ripple bench failed to converge at slow_cold
+whenever the supply source started at one edge of the square wave, and
+ngspice fell back to a transient start that did not settle. The square wave
+now rides on a separate DC source, so the operating point is the same as the
+idle bench's.
 
 Loop 2 with the tester on vref
 ------------------------------

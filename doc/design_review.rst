@@ -169,7 +169,9 @@ were reviewed against the specification in the same way, by hand.
      - misses testpin
      - Pull the pin to ``vss`` before every VREF select, and draw a smaller,
        steadier current from ``vref``.
-     - Shown by the ``macro`` bench at slow_cold (testpin_err3_mv).
+     - Fixed. The ``macro`` bench reads 0.031 mV at worst after 011, with
+       and without load (1.7 mV before), and ``vref`` moves by 11 to 20 mV
+       while the pin charges (60 to 105 mV before).
    * - CR3
      - The start-up releases itself once the kick has pulled PB low, which
        happens near vdd = 1 V on the ramp, before the core can run. In the

@@ -16,15 +16,19 @@ and each op-amp's offset reaches VREF with a gain close to K+1. R5 scales the
 VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 
 ```
-  vdd ─┬──────────┬──────────┬──────────┬──────────── PB (A1 out), PC cascode
-      MA 2I      MB I       MN I       MR 7I
-       │          │          │          │
-  a2 ──┤ Q1      b3 ─ R1 ─ b2          vref ── trim ladder ── R4 ── x ── R3 ── y
-       │ Q2       Q3, Q4 (8u)   M1 follower (gate = A2 out)       │          │
-  a1 ──┘          Q5 ─ R2 ──────────────────────────────────────  R5   MY 2I ┘
-                                                                  │
-  A1: b3 against a2, drives PB           A2: a1 against x, drives M1's gate
-  test_mux: vref, a1, PB, b3, b2 ── atest      test register ── level shifters
+ vdd ──┬────────┬────────┬────────┬──────────────  PB from A1, PC cascode bias
+      MA 2I    MB I     MN I     MR 7I
+       │        │        │        │
+      a2       b3       NB ─ MY  vref ─── test mux ── atest
+      Q1       R1        (2I     │  M1 follower, gate from A2
+      a1       b2 ─ Q5    at y)  │
+      Q2       Q3 8u  │          trim ladder (5 bits, PMOS switches)
+       │       b1     R2         │
+      vss      Q4 8u  │          R4
+               vss    y ── R3 ── x ── R5 ── vss
+
+ A1: b3 against a2, drives PB        A2: a1 against x, drives M1's gate
+ test register (vddd) ── level shifters ── trim ladder, test mux
 ```
 
 ## Results
@@ -34,7 +38,32 @@ block is drawn yet), worst over the corners tt (3.3 V, 27 C), slow_cold
 (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). Rows not met are listed
 in `signoff/pending`.
 
-RESULTS_TABLE
+| row | figure | limit | result, worst corner | status |
+|---|---|---|---|---|
+| function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2597 V | met |
+| function | the same at every corner | 1.19375 to 1.30625 V | 1.2543 to 1.2628 V | met |
+| tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 8.57 ppm/C (tt) | met |
+| weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.970 (fast_hot) | met |
+| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.805 (slow_cold) | met |
+| offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 1.015 (fast_hot) | missed |
+| vref_sigma | sigma of VREF before trim, 30 samples | at most 1.5 % | 1.44 % (tt) | met |
+| trim_range | reach of the trim at 27 C | at least 4.5 % | 4.68 % (slow_cold) | met |
+| pm_a1 | phase margin of loop 1 | at least 55 deg | 66.1 deg (fast_hot) | met |
+| pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 61.7 deg (fast_hot) | met |
+| idd | current from both supplies, tt | at most 120 uA | 92.1 uA | met |
+| startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | met |
+| vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.874 V, 1.087 V (slow_cold) | met |
+| psrr | supply rejection at 10 kHz | at least 50 dB | 70.4 dB (fast_hot) | met |
+| ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 3.57 mV (fast_hot) | met |
+| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.021 mV (tt) | met |
+| testreg_bench, testreg_reset | register bench failures, unknown outputs | 0 | 0, 0 | met |
+| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.712 mV (fast_hot) | met |
+| startup_loaded, testpin_loaded, function_loaded, vce_startup_loaded | the same rows with 10 pF and 2 uA on vref | as above | 0 us, 0.031 mV, 1.2543 to 1.2628 V, 1.107 V | met |
+| model, trim_yield, flow_* | model, trim yield, register flow | | not built | open |
+
+The stretch rows are met as well: 8.57 ppm/C against 25 ppm/C, and 70.4 dB
+against 65 dB. The project's own rows (codes_vref_hold and the loaded rows)
+are defined in `signoff/jabtrim.toml`.
 
 ## Pins
 
