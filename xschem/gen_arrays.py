@@ -37,6 +37,7 @@ BJT_DUMMIES = 6
 class Schematic:
     def __init__(self, ports):
         self.lines = list(HEADER)
+        self.lines.append("T {Written by xschem/gen_arrays.py, edit the script and not this file} -400 -120 0 0 0.3 0.3 {}")
         self.count = 0
         for index, port in enumerate(ports):
             self.label("iopin", -400, index * 20, port)

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/gen_arrays.py, edit the script and not this file} -400 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=b3}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=b2}
 C {iopin.sym} -400 40 0 0 {name=p3 lab=e5}

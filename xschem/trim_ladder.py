@@ -29,6 +29,7 @@ class Schematic:
             "V {}",
             "S {}",
             "E {}",
+            "T {Written by xschem/trim_ladder.py, edit the script and not this file} -400 -120 0 0 0.3 0.3 {}",
         ]
         self.labels = 0
 

@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -700 0 0 {name=p6 lab=vref}
-C {iopin.sym} -400 -660 0 0 {name=p7 lab=r4}
-C {iopin.sym} -400 -620 0 0 {name=p8 lab=t0}
-C {iopin.sym} -400 -580 0 0 {name=p9 lab=t1}
-C {iopin.sym} -400 -540 0 0 {name=p10 lab=t2}
-C {iopin.sym} -400 -500 0 0 {name=p11 lab=t3}
-C {iopin.sym} -400 -460 0 0 {name=p12 lab=t4}
-C {iopin.sym} -400 -420 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p14 lab=vss}
+T {Written by xschem/trim_ladder.py, edit the script and not this file} -400 -120 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -700 0 0 {name=p7 lab=vref}
+C {iopin.sym} -400 -660 0 0 {name=p8 lab=r4}
+C {iopin.sym} -400 -620 0 0 {name=p9 lab=t0}
+C {iopin.sym} -400 -580 0 0 {name=p10 lab=t1}
+C {iopin.sym} -400 -540 0 0 {name=p11 lab=t2}
+C {iopin.sym} -400 -500 0 0 {name=p12 lab=t3}
+C {iopin.sym} -400 -460 0 0 {name=p13 lab=t4}
+C {iopin.sym} -400 -420 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -400 -380 0 0 {name=p15 lab=vss}
 T {Written by trim_ladder.py, edit the sizes there} -400 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=3.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vref}
