@@ -68,6 +68,11 @@ xdut vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 
 rpin atest 0 10meg
 cpin atest 0 50p
 
+* Load on vref, none by default; the pin table allows 10 pF and 2 uA, taken as a resistor to ground
+.param cload=0 iload=0
+cload vref 0 {cload+1f}
+rload vref 0 {1.25/(iload+1e-15)}
+
 .nodeset v(xdut.pb)='vdd-1.2' v(vref)=1.25 v(xdut.a1)=0.71 v(xdut.xcore.a2)=1.41 v(xdut.b3)=1.41 v(xdut.xcore.x)=0.71 v(xdut.xcore.m1g)=0.4 v(xdut.xcore.sense)={vdd}
 .option method=gear reltol=1e-4
 

@@ -1,4 +1,4 @@
-"""Trim bench: read VREF at 27 C through the test pin, pick the code, sweep temperature."""
+"""Trim bench: read VREF and VBE through the test pin at 27 C, pick the code, sweep temperature."""
 
 import argparse
 import os
@@ -96,7 +96,6 @@ def sweep(folder, code):
     name = f"sweep_{code}"
     control = f"""dc temp {SWEEP_TEMPS[0]} {SWEEP_TEMPS[-1]} 5
 wrdata {name}.txt v(vref)
-echo "sweep_done = 1"
 """
     run_deck(core_deck(f"trim sweep at code {code}", code, control), folder, name)
     return read_sweep(Path(folder) / f"{name}.txt")
