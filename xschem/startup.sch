@@ -38,13 +38,13 @@ C {lab_pin.sym} 920 30 0 0 {name=p15 lab=kick}
 C {lab_pin.sym} 880 0 0 0 {name=p16 lab=sense}
 C {lab_pin.sym} 920 -30 0 0 {name=p17 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=p18 lab=vdd}
-T {inverter} 940 -10 0 0 0.2 0.2 {}
+T {MIP: inverter pull-up, 0.5u/4u keeps its crossing current small} 940 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MIN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=p19 lab=kick}
 C {lab_pin.sym} 1180 0 0 0 {name=p20 lab=sense}
 C {lab_pin.sym} 1220 30 0 0 {name=p21 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=p22 lab=vss}
-T {inverter} 1240 -10 0 0 0.2 0.2 {}
+T {MIN: inverter pull-down, 0.5u/4u as MIP} 1240 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=p23 lab=pb}
 C {lab_pin.sym} 1480 0 0 0 {name=p24 lab=kick}
