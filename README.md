@@ -93,9 +93,12 @@ rising `tck` with `tld` high. `trst_n` low opens every gate.
 | 101 | R1 bottom (b2) | 400 us |
 
 Every gate opens within 20 ns and closes slowly, so two nodes are never
-joined. The a1, PB, b3 and b2 paths follow their node from a precharged pin,
-so a node never gives or takes more than about 1 uA and VREF holds while they
-are read.
+joined. For VREF, VBE, b3 and b2 the pin is first pulled to `vss`, and for PB
+it is held at `vdd`; the gate then follows its node from there, so a1, PB, b3
+and b2 never give or take more than about 1 uA and VREF holds while they are
+read. A VREF select charges the pin at about 7 uA and moves `vref` by up to
+20 mV for about 15 us. The settling times come from the `test_mux` block
+bench (`make block-test_mux`) and the dip of `vref` from the `macro` bench.
 
 ## Trim procedure
 
