@@ -117,3 +117,12 @@ on ``a2`` loop 1 raises the unit current to restore ``a2``. This adds about
 0.45 to the gain of 2.42 that R4/R5 and R3 give, so the offset reaches VREF
 with 2.87 against K+1 = 2.83. K and R4/R5 are set by the zero-TC voltage, so
 the ratio cannot be moved by resizing alone.
+
+Register reset held from time zero
+----------------------------------
+
+The first reset test held ``trst_n`` low from time zero and found nine
+unknown outputs. The register's flops reset on the falling edge of
+``trst_n``, and a signal that starts low has no edge in simulation. The
+benches now start ``trst_n`` unknown and assert it a nanosecond later, as a
+power-up does.
