@@ -10,7 +10,7 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 .PHONY: all netlist rtl test pytest signoff macro blocks clean
 all: netlist rtl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/benches/core_probe.spice
 
 rtl: build/rtl/test_register.vvp
 
@@ -24,6 +24,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Core with probe sources for the offset and loop benches
+build/benches/core_probe.spice: spice/bandgap_core.spice benches/core_probe.py
+	python3 benches/core_probe.py $@
 
 # Whole macro at the typical corner
 macro: netlist rtl

@@ -7,12 +7,9 @@ jabtrim test port codes
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* Static trim pins at the middle code 10000
-rtr4 vddd trim4 1k
-rtr3 trim3 0 1k
-rtr2 trim2 0 1k
-rtr1 trim1 0 1k
-rtr0 trim0 0 1k
+* Middle trim code, tester load, vref load
+.include $ROOT/benches/macro_setup.spice
+.include $ROOT/benches/macro_nodeset.spice
 
 * Tester: reset, then 010, 011, 100, 011, 101, 011 and 010, each after the last
 vtrst trst_src 0 pwl(0 0 2u 0 2.002u {vddd})
@@ -48,13 +45,8 @@ vtld tld_src 0 pwl(0.0n 0 10250.0n 0 10252.0n {vddd} 10350.0n {vddd} 10352.0n 0 
 + {vddd} 160352.0n 0)
 
 * Register in Icarus, behind the tester's pins and the register's output bridges
-* Use one threshold, because an edge through the unknown band reads as two posedges in Verilog
-.model tester_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n)
-.model register_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
 .model test_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_register.vvp"]
-ain [trst_src tld_src tdi_src tck_src] [trst_d tld_d tdi_d tck_d] tester_in
-areg [trst_d tld_d tdi_d tck_d] [tdo_d en4_d en3_d en2_d en1_d en0_d] test_register
-aout [en4_d en3_d en2_d en1_d en0_d] [sel4_src sel3_src sel2_src sel1_src sel0_src] register_out
+.include $ROOT/benches/register_cosim.spice
 
 * Register output drive
 rsel0 sel0_src sel0 500
@@ -62,19 +54,6 @@ rsel1 sel1_src sel1 500
 rsel2 sel2_src sel2 500
 rsel3 sel3_src sel3 500
 rsel4 sel4_src sel4 500
-
-* Macro and the tester's load on the test pin
-xdut vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 0 jabtrim
-rpin atest 0 10meg
-cpin atest 0 50p
-
-* Load on vref, none by default; the pin table allows 10 pF and 2 uA, taken as a resistor to ground
-.param cload=0 iload=0
-cload vref 0 {cload+1f}
-rload vref 0 {1.25/(iload+1e-15)}
-
-.nodeset v(xdut.pb)='vdd-1.2' v(vref)=1.25 v(xdut.a1)=0.71 v(xdut.xcore.a2)=1.41 v(xdut.b3)=1.41 v(xdut.xcore.x)=0.71 v(xdut.xcore.m1g)=0.4 v(xdut.xcore.sense)={vdd}
-.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

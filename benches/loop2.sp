@@ -1,21 +1,16 @@
 jabtrim loop 2 gain
 
-.include $ROOT/benches/core_probe.spice
+.include $ROOT/build/benches/core_probe.spice
 
 vdd vdd 0 {vdd}
-rt4 vdd t4 1k
-rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 0 1k
-rt0 t0 0 1k
+
+* Core at the middle trim code
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
+.include $ROOT/benches/core_setup.spice
 
 * External load on vref, stepped below; 2 uA is the pin table's largest DC load
 cload vref 0 1f
 iload vref 0 2u
-
-.nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.71 v(xcore.a2)=1.41 v(b3)=1.41 v(xcore.x)=0.71 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
-.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

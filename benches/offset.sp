@@ -1,15 +1,11 @@
 jabtrim offset gain
 
-.include $ROOT/benches/core_probe.spice
+.include $ROOT/build/benches/core_probe.spice
 
 * Core at the middle trim code
 vdd vdd 0 {vdd}
-rt4 vdd t4 1k
-rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 0 1k
-rt0 t0 0 1k
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
+.include $ROOT/benches/core_setup.spice
 
 * Second resistor array and trim ladder, held at the core's node voltages
 xres2 nb3 nb3 ny ny nx nr4 0 resistor_array
@@ -18,9 +14,6 @@ vref2 nvref 0 1.25
 vx2 nx 0 0.71
 vy2 ny 0 0.49
 vb32 nb3 0 1.4
-
-.nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.71 v(xcore.a2)=1.41 v(b3)=1.41 v(xcore.x)=0.71 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
-.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

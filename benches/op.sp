@@ -2,17 +2,12 @@ jabtrim core operating point
 
 .include $ROOT/spice/bandgap_core.spice
 
-* Supply and middle trim code through pin resistance
+* Supply
 vdd vdd 0 {vdd}
-rt4 vdd t4 1k
-rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 0 1k
-rt0 t0 0 1k
-xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 bandgap_core
 
-.nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.71 v(xcore.a2)=1.41 v(b3)=1.41 v(xcore.x)=0.71 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
-.option method=gear reltol=1e-4
+* Core at the middle trim code
+xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 bandgap_core
+.include $ROOT/benches/core_setup.spice
 
 .control
 set num_threads=1

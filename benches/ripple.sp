@@ -10,24 +10,16 @@ vsquare vdd_src vdd_dc pulse(0 0.1 0 1n 1n 24n 50n)
 rsupply vdd_src vdd 10
 vddd vddd 0 {vddd}
 
-* Middle trim code, mux off
-rtr4 vddd trim4 1k
-rtr3 trim3 0 1k
-rtr2 trim2 0 1k
-rtr1 trim1 0 1k
-rtr0 trim0 0 1k
+* Mux off
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 rsel2 sel2 0 1k
 rsel3 sel3 0 1k
 rsel4 sel4 0 1k
 
-xdut vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 0 jabtrim
-rpin atest 0 10meg
-cpin atest 0 50p
-
-.nodeset v(xdut.pb)='vdd-1.2' v(vref)=1.25 v(xdut.a1)=0.71 v(xdut.xcore.a2)=1.41 v(xdut.b3)=1.41 v(xdut.xcore.x)=0.71 v(xdut.xcore.m1g)=0.4 v(xdut.xcore.sense)={vdd}
-.option method=gear reltol=1e-4
+* Middle trim code, tester load, vref load
+.include $ROOT/benches/macro_setup.spice
+.include $ROOT/benches/macro_nodeset.spice
 
 .control
 set num_threads=1

@@ -11,21 +11,9 @@ vtck tck_src 0 0
 vtdi tdi_src 0 0
 vtld tld_src 0 0
 
-* Middle trim code from vddd
-rtr4 vddd trim4 1k
-rtr3 trim3 0 1k
-rtr2 trim2 0 1k
-rtr1 trim1 0 1k
-rtr0 trim0 0 1k
-
 * Register in Icarus
-* Use one threshold, because an edge through the unknown band reads as two posedges in Verilog
-.model tester_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n)
-.model register_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
 .model test_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_register.vvp"]
-ain [trst_src tld_src tdi_src tck_src] [trst_d tld_d tdi_d tck_d] tester_in
-areg [trst_d tld_d tdi_d tck_d] [tdo_d en4_d en3_d en2_d en1_d en0_d] test_register
-aout [en4_d en3_d en2_d en1_d en0_d] [sel4_src sel3_src sel2_src sel1_src sel0_src] register_out
+.include $ROOT/benches/register_cosim.spice
 
 * The register's outputs have no drive before vddd is up
 xbs0 sel0 sel0_src vddd 0 sg13g2_buf_1
@@ -34,16 +22,8 @@ xbs2 sel2 sel2_src vddd 0 sg13g2_buf_1
 xbs3 sel3 sel3_src vddd 0 sg13g2_buf_1
 xbs4 sel4 sel4_src vddd 0 sg13g2_buf_1
 
-xdut vref atest trim0 trim1 trim2 trim3 trim4 sel0 sel1 sel2 sel3 sel4 vddd vdd 0 jabtrim
-rpin atest 0 10meg
-cpin atest 0 50p
-
-* Load on vref, none by default; the pin table allows 10 pF and 2 uA, taken as a resistor to ground
-.param cload=0 iload=0
-cload vref 0 {cload+1f}
-rload vref 0 {1.25/(iload+1e-15)}
-
-.option method=gear reltol=1e-4
+* Middle trim code, tester load, vref load
+.include $ROOT/benches/macro_setup.spice
 
 .control
 set num_threads=1

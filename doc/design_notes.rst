@@ -126,3 +126,17 @@ unknown outputs. The register's flops reset on the falling edge of
 ``trst_n``, and a signal that starts low has no edge in simulation. The
 benches now start ``trst_n`` unknown and assert it a nanosecond later, as a
 power-up does.
+
+Operating points that depend on netlist order
+---------------------------------------------
+
+The whole macro has a zero-current state besides the running one, and the
+test mux's slow gate ramps make gmin and source stepping fail at slow_cold.
+Whether ngspice then finds the running state directly or only through its
+transient fallback changed when the bench lines were merely reordered. The
+benches give the running state as a node-set hint, which the start-up bench
+must not carry, because with its zero initial conditions the hint stopped
+the first time point at fast_hot. One of the 30 mismatch samples of the
+``op`` bench still reaches its operating point through the fallback. A
+power-up transient in place of the operating point would remove the
+dependence and is not done yet.
