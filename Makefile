@@ -6,13 +6,36 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist rtl test pytest signoff macro blocks clean
+.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method clean
 all: netlist rtl
 
 netlist: $(NETLISTS) build/benches/core_probe.spice
 
 rtl: build/rtl/test_register.vvp
+
+layout: $(LAYOUTS)
+
+# Extracted bipolar array for the core benches, self-heating off as in its schematic
+extracted: build/extracted/bipolar_array.sim.spice
+
+build/extracted/bipolar_array.sim.spice: build/gds/bipolar_array.gds build/netlist/bipolar_array.spice layout/sim_netlist.py
+	signoff extract signoff/bipolar_array.toml bipolar_array
+	python3 layout/sim_netlist.py build/extracted/bipolar_array.spice $@
+
+# Draw one block from its Magic script
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# Check the drawn blocks for latch-up and wide-metal spacing
+.PHONY: rules
+rules: layout
+	@test -n "$(LAYOUTS)" || { echo "no drawn GDS: layout/ holds no block script"; exit 1; }
+	python3 layout/check_rules.py $(LAYOUTS)
 
 # Compile the test register for ngspice's d_cosim
 build/rtl/test_register.vvp: rtl/test_register_cosim.sv rtl/test_register.sv
@@ -54,6 +77,11 @@ block-%: benches/blocks/%.sp netlist
 	@mkdir -p build/blocks/$*
 	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$*/
 	cd build/blocks/$* && ngspice -b ../../../$< | tee run.log
+
+# Check double injection on a loop whose margin is known by hand
+loop-method:
+	@mkdir -p build/checks
+	cd build/checks && ngspice -b ../../benches/checks/loop_method.sp | tee loop_method.log | grep "pm_.*deg"
 
 clean:
 	rm -rf build

@@ -7,17 +7,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # Each op-amp line of the core, and the same op-amp with a source in series
-# with its inverting input (offset) and one at its output (loop injection)
+# with its inverting input (offset), and at its output a series voltage source
+# and a shunt current source for double injection
 PROBES = {
     "xa1 b3 a2 pb pbias nbias vdd vss opamp_a1": [
         "vos1 a2 a2_in dc 0",
         "xa1 b3 a2_in pb_out pbias nbias vdd vss opamp_a1",
         "vinj1 pb pb_out dc 0 ac 0",
+        "iinj1 0 pb dc 0 ac 0",
     ],
     "xa2 a1 x m1g pbias nbias vdd vss opamp_a2": [
         "vos2 x x_in dc 0",
         "xa2 a1 x_in m1g_out pbias nbias vdd vss opamp_a2",
         "vinj2 m1g m1g_out dc 0 ac 0",
+        "iinj2 0 m1g dc 0 ac 0",
     ],
 }
 

@@ -22,8 +22,17 @@ rsel4 sel4 0 1k
 
 .control
 set num_threads=1
-save v(vref) i(vsense_vdd) i(vsense_vddd)
+save v(vref) i(vsense_vdd) i(vsense_vddd) v(xdut.b3) v(xdut.b2)
 tran 50n 60u
+
+* Check that the core ran through the whole run before any figure is printed
+let r1_run = v(xdut.b3) - v(xdut.b2)
+let core_r1_v = vecmin(r1_run)
+echo "core_r1_v = $&core_r1_v"
+if core_r1_v < 0.06
+  echo "core stopped, R1 fell to $&core_r1_v V"
+  quit
+end
 meas tran idd_a avg i(vsense_vdd) from=40u to=60u
 meas tran iddd_a avg i(vsense_vddd) from=40u to=60u
 meas tran vref_end find v(vref) at=60u

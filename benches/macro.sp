@@ -40,8 +40,17 @@ rsel4 sel4_src sel4 500
 
 .control
 set num_threads=1
-save v(vref) v(atest) v(xdut.pb) v(xdut.a1) v(xdut.en0) v(xdut.en2)
+save v(vref) v(atest) v(xdut.pb) v(xdut.a1) v(xdut.en0) v(xdut.en2) v(xdut.b3) v(xdut.b2)
 tran 20n 81u
+
+* Check that the core ran through the whole run before any figure is printed
+let r1_run = v(xdut.b3) - v(xdut.b2)
+let core_r1_v = vecmin(r1_run)
+echo "core_r1_v = $&core_r1_v"
+if core_r1_v < 0.06
+  echo "core stopped, R1 fell to $&core_r1_v V"
+  quit
+end
 
 * Readings 20 us after each VREF load
 meas tran vref_load1 find v(vref) at=10.25u

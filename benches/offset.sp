@@ -11,12 +11,21 @@ xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 xres2 nb3 nb3 ny ny nx nr4 0 resistor_array
 xtrim2 nvref nr4 t0 t1 t2 t3 t4 vdd 0 trim_ladder
 vref2 nvref 0 1.25
-vx2 nx 0 0.71
+vx2 nx 0 0.67
 vy2 ny 0 0.49
 vb32 nb3 0 1.4
 
 .control
 set num_threads=1
+
+* Check that the core runs before any figure is printed
+op
+let core_r1_v = v(b3) - v(b2)
+echo "core_r1_v = $&core_r1_v"
+if core_r1_v < 0.06
+  echo "core is not running, R1 holds $&core_r1_v V"
+  quit
+end
 
 * K from the second copy
 op

@@ -23,8 +23,17 @@ rsel4 sel4 0 1k
 
 .control
 set num_threads=1
-save v(vref) v(vdd)
+save v(vref) v(vdd) v(xdut.b3) v(xdut.b2)
 tran 0.1n 2u 0 0.2n
+
+* Check that the core ran through the whole run before any figure is printed
+let r1_run = v(xdut.b3) - v(xdut.b2)
+let core_r1_v = vecmin(r1_run)
+echo "core_r1_v = $&core_r1_v"
+if core_r1_v < 0.06
+  echo "core stopped, R1 fell to $&core_r1_v V"
+  quit
+end
 meas tran vref_max max v(vref) from=1u to=2u
 meas tran vref_min min v(vref) from=1u to=2u
 meas tran vdd_max max v(vdd) from=1u to=2u

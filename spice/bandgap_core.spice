@@ -20,7 +20,6 @@ xstart pb pc a2 sense nbias vdd vss startup
 * Estimated wire loads, 2 fF per 10 um of route
 cw_a1 a1 vss 20f
 cw_a2 a2 vss 20f
-cw_b1 b1 vss 10f
 cw_b2 b2 vss 20f
 cw_b3 b3 vss 20f
 cw_e5 e5 vss 10f

@@ -28,18 +28,54 @@ def test_garbled_figure_fails():
 def test_sweep_file_is_read(tmp_path):
     print("a full sweep file is read in order")
     path = tmp_path / "sweep.txt"
-    path.write_text("".join(f" {t:.6e}  {1.25 + t * 1e-6:.9e}\n" for t in SWEEP_TEMPS))
+    path.write_text("".join(f" {t:.6e}  {1.25 + t * 1e-6:.9e}  {t:.6e}  1.1e-01\n" for t in SWEEP_TEMPS))
     temps, volts = read_sweep(path)
     assert temps[0] == -40 and temps[-1] == 85
     assert volts[-1] == pytest.approx(1.25 + 85e-6)
 
 
+def test_sweep_from_hot_to_cold_is_read_in_rising_order(tmp_path):
+    print("a sweep written from 85 C down to -40 C comes back in rising order")
+    path = tmp_path / "down.txt"
+    path.write_text("".join(f" {t}  {1.25 + t * 1e-6}  {t}  0.11\n" for t in reversed(SWEEP_TEMPS)))
+    temps, volts = read_sweep(path)
+    assert temps[0] == -40 and temps[-1] == 85
+    assert volts[0] == pytest.approx(1.25 - 40e-6)
+
+
 def test_short_or_garbled_sweep_fails(tmp_path):
     print("a sweep that stops early or has extra columns must fail")
     path = tmp_path / "short.txt"
-    path.write_text("".join(f" {t}  1.25\n" for t in SWEEP_TEMPS[:-1]))
+    path.write_text("".join(f" {t}  1.25  {t}  0.11\n" for t in SWEEP_TEMPS[:-1]))
     with pytest.raises(ValueError):
         read_sweep(path)
     path.write_text(" -40 1.25 7\n")
     with pytest.raises(ValueError):
         read_sweep(path)
+    path.write_text(" -40 1.25 -39 0.11\n")
+    with pytest.raises(ValueError):
+        read_sweep(path)
+
+
+def test_sweep_off_the_running_branch_fails(tmp_path):
+    print("a sweep point where R1 holds almost nothing must fail, at either end")
+    for dead in (SWEEP_TEMPS[0], SWEEP_TEMPS[-1]):
+        path = tmp_path / f"dead_{dead}.txt"
+        path.write_text("".join(
+            f" {t}  {0.69 if t == dead else 1.25}  {t}  {0.0015 if t == dead else 0.11}\n"
+            for t in SWEEP_TEMPS))
+        with pytest.raises(RuntimeError):
+            read_sweep(path)
+
+
+def test_sweeps_up_and_down_from_27_c_are_joined(tmp_path):
+    print("an upward and a downward sweep from 27 C join into one, 27 C once")
+    up = tmp_path / "up.txt"
+    down = tmp_path / "down.txt"
+    up.write_text("".join(f" {t}  {1.25 + t * 1e-6}  {t}  0.11\n" for t in SWEEP_TEMPS if t >= 27))
+    down.write_text("".join(f" {t}  {1.25 + t * 1e-6}  {t}  0.11\n" for t in reversed(SWEEP_TEMPS) if t <= 27))
+    temps, volts = read_sweep(up, down)
+    assert temps == SWEEP_TEMPS
+    assert volts[SWEEP_TEMPS.index(27)] == pytest.approx(1.25 + 27e-6)
+    with pytest.raises(ValueError):
+        read_sweep(up)

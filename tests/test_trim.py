@@ -81,17 +81,19 @@ def test_zero_tc_voltage_needs_a_crossing():
 
 
 def test_part_v_star_follows_vbe():
-    print("a VBE 10 mV high lowers V* by 9.94 mV, a low one raises it")
-    assert trim.part_v_star(trim.VBE_TYP + 0.010) == pytest.approx(trim.V_STAR - 9.94e-3)
-    assert trim.part_v_star(trim.VBE_TYP - 0.010) == pytest.approx(trim.V_STAR + 9.94e-3)
+    print("with a slope of -0.857, a VBE 10 mV high lowers V* by 8.57 mV, a low one raises it")
+    assert trim.part_v_star(0.680, v_star=1.24, vbe_typ=0.670, slope=-0.857) == pytest.approx(1.24 - 8.57e-3)
+    assert trim.part_v_star(0.660, v_star=1.24, vbe_typ=0.670, slope=-0.857) == pytest.approx(1.24 + 8.57e-3)
     assert trim.part_v_star(trim.VBE_TYP) == pytest.approx(trim.V_STAR)
 
 
 def test_part_v_star_moves_the_code():
     print("the same VREF reading gets a lower code on a part with high VBE")
-    reading = 1.2597
-    typical = trim.pick_code(reading)
-    high_vbe = trim.pick_code(reading, v_star=trim.part_v_star(trim.VBE_TYP + 0.012))
+    reading = 1.2454
+    typical = trim.pick_code(reading, v_star=1.2418, step_v=3.93e-3)
+    v_star = trim.part_v_star(0.670 + 0.012, v_star=1.2418, vbe_typ=0.670, slope=-0.857)
+    high_vbe = trim.pick_code(reading, v_star=v_star, step_v=3.93e-3)
+    assert typical == 15
     assert typical - high_vbe == 3
 
 

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 30 0 0 {name=p11 lab=ma}
 C {lab_pin.sym} -20 0 0 0 {name=p12 lab=pb}
 C {lab_pin.sym} 20 -30 0 0 {name=p13 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=p14 lab=vdd}
-T {MA: 2 units of 4u/4u, 2I into stack A} 40 -10 0 0 0.2 0.2 {}
+T {MA: 2 units of 4u/4u, 2I into stack A and Q5} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MAC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=p15 lab=a2}
 C {lab_pin.sym} 280 0 0 0 {name=p16 lab=pc}

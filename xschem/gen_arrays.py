@@ -13,25 +13,30 @@ HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "
 RES_W = "1e-6"
 RES_L = "21.3e-6"
 
-# resistor strings as (name, top net, bottom net, units)
+# resistor strings as (name, top net, bottom net, whole units, half units)
+# A half unit is two units in parallel at the bottom of the string.
 STRINGS = [
-    ("R1", "b3", "b2", 4),
-    ("R2", "e5", "y", 4),
-    ("R3", "x", "y", 8),
-    ("R4", "r4", "x", 13),
-    ("R5", "x", "vss", 72),
+    ("R1", "b3", "b2", 4, 0),
+    ("R2", "e5", "y", 4, 0),
+    ("R3", "x", "y", 8, 0),
+    ("R4", "r4", "x", 14, 1),
+    ("R5", "x", "vss", 92, 0),
 ]
 RES_DUMMIES = 4
 
-# bipolar units as (name, collector, base, emitter, count)
+# Self-heating is off (selft=0, passed through Nx because the kit symbol has no
+# field for it): a unit dissipates about 1 uW, which heats it by about 10 mK,
+# and the thermal node made the DC solution fail at isolated temperatures.
+
+# bipolar units as (name, collector of each unit, base, emitter)
 BIPOLARS = [
-    ("Q1", "a2", "a2", "a1", 1),
-    ("Q2", "a1", "a1", "vss", 1),
-    ("Q3", "b2", "b2", "b1", 8),
-    ("Q4", "b1", "b1", "vss", 8),
-    ("Q5", "a2", "b2", "e5", 1),
+    ("Q1", ["a2"] * 4, "a2", "a1"),
+    ("Q2", ["a1"] * 6, "a1", "vss"),
+    ("Q3", ["b2"] * 32, "b2", "b1"),
+    ("Q4", ["b1"] * 48, "b1", "vss"),
+    ("Q5", ["a2"] * 4, "b2", "e5"),
 ]
-BJT_DUMMIES = 6
+BJT_DUMMIES = 0
 
 
 class Schematic:
@@ -71,11 +76,11 @@ class Schematic:
 
 def bipolar_array():
     sch = Schematic(["a2", "a1", "b2", "b1", "e5", "vss"])
-    for name, collector, base, emitter, count in BIPOLARS:
-        sch.text(f"{name}: {count} unit(s) of npn13G2, emitter 0.07u x 0.9u")
-        for unit in range(count):
+    for name, collectors, base, emitter in BIPOLARS:
+        sch.text(f"{name}: {len(collectors)} unit(s) of npn13G2, emitter 0.07u x 0.9u, collectors on {' '.join(sorted(set(collectors)))}")
+        for unit, collector in enumerate(collectors):
             pins = [((20, -30), collector), ((-20, 0), base), ((20, 30), emitter), ((20, 0), "vss")]
-            sch.place("npn13G2", f"name={name}_{unit} model=npn13G2 spiceprefix=X Nx=1", pins)
+            sch.place("npn13G2", f"name={name}_{unit} model=npn13G2 spiceprefix=X Nx=\"1 selft=0\"", pins)
         sch.newline()
     sch.text("dummies: edge of the common-centroid array")
     for unit in range(BJT_DUMMIES):
@@ -86,13 +91,21 @@ def bipolar_array():
 
 def resistor_array():
     sch = Schematic(["b3", "b2", "e5", "y", "x", "r4", "vss"])
-    for name, top, bottom, units in STRINGS:
-        sch.text(f"{name}: {units} units in series, one unit size so every ratio tracks")
+    for name, top, bottom, units, halves in STRINGS:
+        if halves:
+            sch.text(f"{name}: {units} units in series and {halves} half unit(s) of two in parallel, one unit size so every ratio tracks")
+        else:
+            sch.text(f"{name}: {units} units in series, one unit size so every ratio tracks")
+        steps = units + halves
+        nodes = [top] + [f"{name.lower()}_{k}" for k in range(1, steps)] + [bottom]
         for unit in range(units):
-            upper = top if unit == 0 else f"{name.lower()}_{unit}"
-            lower = bottom if unit == units - 1 else f"{name.lower()}_{unit + 1}"
             attributes = f"name={name}_{unit} w={RES_W} l={RES_L} model=rppd body=vss spiceprefix=X b=0 m=1"
-            sch.place("rppd", attributes, [((0, -30), upper), ((0, 30), lower)])
+            sch.place("rppd", attributes, [((0, -30), nodes[unit]), ((0, 30), nodes[unit + 1])])
+        for half in range(halves):
+            for side in range(2):
+                index = units + 2 * half + side
+                attributes = f"name={name}_{index} w={RES_W} l={RES_L} model=rppd body=vss spiceprefix=X b=0 m=1"
+                sch.place("rppd", attributes, [((0, -30), nodes[units + half]), ((0, 30), nodes[units + half + 1])])
         sch.newline()
     sch.text("dummies: one at each end of every row")
     for unit in range(RES_DUMMIES):

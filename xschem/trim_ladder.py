@@ -6,7 +6,7 @@ from pathlib import Path
 # Ladder unit and switch sizes
 STRIPS_PER_UNIT = 3
 STRIP_WIDTH = "0.5e-6"
-STRIP_LENGTH = "3.25e-6"
+STRIP_LENGTH = "3.4e-6"
 SWITCH_WIDTH = "400u"
 SWITCH_LENGTH = "0.4u"
 SWITCH_FINGERS = 40

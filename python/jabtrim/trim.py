@@ -6,15 +6,15 @@ MIDDLE_CODE = 16
 # Zero-TC voltage and step of the typical corner, from
 # `python3 -m jabtrim.trim_bench --characterise` at tt (see the README), and
 # VBE as the trim bench reads it through the test pin at tt.
-V_STAR = 1.2529
-VBE_TYP = 0.70771
-STEP_V = 4.01e-3
+V_STAR = 1.2279
+VBE_TYP = 0.66022
+STEP_V = 3.88e-3
 
 # Change of the zero-TC voltage per volt of VBE, from the same run with the
-# bipolar models at their two corners (V* 1.24473 and 1.25887 V at VBE 0.71630
-# and 0.70207 V). Trimming R4 also scales the VBE term, so a part with a high
+# bipolar models at their two corners (V* 1.22134 and 1.23284 V at VBE 0.66871
+# and 0.65458 V). Trimming R4 also scales the VBE term, so a part with a high
 # VBE has a lower V*.
-V_STAR_PER_VBE = -0.994
+V_STAR_PER_VBE = -0.814
 
 
 def part_v_star(vbe_v, v_star=V_STAR, vbe_typ=VBE_TYP, slope=V_STAR_PER_VBE):

@@ -9,14 +9,17 @@ from . import trim
 from .ngspice import read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
-SWEEP_TEMPS = list(range(-40, 90, 5))
+SWEEP_TEMPS = list(range(-40, 86))
+
+# R1 carries 2 delta-VBE, 80 to 130 mV, only while the core runs
+RUNNING_R1_V = 0.06
 CORE_NODESET = (
-    ".nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.71 v(xcore.a2)=1.41 "
-    "v(b3)=1.41 v(xcore.x)=0.71 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}"
+    ".nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.67 v(xcore.a2)=1.34 "
+    "v(b3)=1.34 v(xcore.x)=0.67 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}"
 )
 TOP_NODESET = (
-    ".nodeset v(xtop.pb)='vdd-1.2' v(vref)=1.25 v(xtop.a1)=0.71 v(xtop.xcore.a2)=1.41 "
-    "v(xtop.b3)=1.41 v(xtop.xcore.x)=0.71 v(xtop.xcore.m1g)=0.4 v(xtop.xcore.sense)={vdd}"
+    ".nodeset v(xtop.pb)='vdd-1.2' v(vref)=1.25 v(xtop.a1)=0.67 v(xtop.xcore.a2)=1.34 "
+    "v(xtop.b3)=1.34 v(xtop.xcore.x)=0.67 v(xtop.xcore.m1g)=0.4 v(xtop.xcore.sense)={vdd}"
 )
 
 
@@ -84,36 +87,57 @@ set num_threads=1
 option temp=27
 op
 let reading = v(atest)
+let r1 = v(xtop.b3) - v(xtop.b2)
 echo "{name} = $&reading"
+echo "core_r1_v = $&r1"
 .endc
 .end
 """
-    return read_figures(run_deck(deck, folder, name), [name])[name]
+    figures = read_figures(run_deck(deck, folder, name), [name, "core_r1_v"])
+    check_running(figures["core_r1_v"], name)
+    return figures[name]
+
+
+def check_running(r1_v, where):
+    """Refuse a reading taken while the core sits in its zero-current state."""
+    if not r1_v >= RUNNING_R1_V:
+        raise RuntimeError(f"core is not running in {where}: R1 holds {r1_v} V")
 
 
 def sweep(folder, code):
-    """VREF of the core from -40 to 85 C at one code."""
+    """VREF of the core from -40 to 85 C at one code.
+
+    Two sweeps in 1 C steps start from 27 C, one up and one down: a sweep
+    that started at either end failed to converge there on some codes.
+    """
     name = f"sweep_{code}"
-    control = f"""dc temp {SWEEP_TEMPS[0]} {SWEEP_TEMPS[-1]} 5
-wrdata {name}.txt v(vref)
+    control = f"""dc temp 27 {SWEEP_TEMPS[-1]} 1
+let r1 = v(b3) - v(b2)
+wrdata {name}_up.txt v(vref) r1
+dc temp 27 {SWEEP_TEMPS[0]} -1
+let r1 = v(b3) - v(b2)
+wrdata {name}_down.txt v(vref) r1
 """
     run_deck(core_deck(f"trim sweep at code {code}", code, control), folder, name)
-    return read_sweep(Path(folder) / f"{name}.txt")
+    return read_sweep(Path(folder) / f"{name}_up.txt", Path(folder) / f"{name}_down.txt")
 
 
-def read_sweep(path):
-    temps, volts = [], []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"unexpected sweep line in {path}: {line!r}")
-        temps.append(float(fields[0]))
-        volts.append(float(fields[1]))
+def read_sweep(*paths):
+    """Temperatures and VREF of one or more sweep files, every point checked for a running core."""
+    points = {}
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 4 or fields[0] != fields[2]:
+                raise ValueError(f"unexpected sweep line in {path}: {line!r}")
+            check_running(float(fields[3]), f"{path} at {fields[0]} C")
+            points.setdefault(round(float(fields[0]), 6), float(fields[1]))
+    temps = sorted(points)
     if [round(t) for t in temps] != SWEEP_TEMPS:
-        raise ValueError(f"sweep in {path} does not cover {SWEEP_TEMPS[0]} to {SWEEP_TEMPS[-1]} C")
-    return temps, volts
+        raise ValueError(f"sweeps in {', '.join(map(str, paths))} do not cover {SWEEP_TEMPS[0]} to {SWEEP_TEMPS[-1]} C in 1 C steps")
+    return temps, [points[t] for t in temps]
 
 
 def vref_at_codes(folder, codes):
@@ -125,11 +149,16 @@ def vref_at_codes(folder, codes):
             lines.append(f"alter vt{k} dc={supply * ((code >> k) & 1)}")
         lines.append("op")
         lines.append(f"let v_{code} = v(vref)")
+        lines.append(f"let r1_{code} = v(b3) - v(b2)")
         lines.append(f'echo "vref_code_{code} = $&v_{code}"')
+        lines.append(f'echo "core_r1_code_{code} = $&r1_{code}"')
     control = "\n".join(lines)
     log = run_deck(core_deck("trim range", trim.MIDDLE_CODE, control), folder, "range")
     names = [f"vref_code_{code}" for code in codes]
-    figures = read_figures(log, names)
+    checks = [f"core_r1_code_{code}" for code in codes]
+    figures = read_figures(log, names + checks)
+    for check in checks:
+        check_running(figures[check], f"the range reading, {check}")
     return [figures[name] for name in names]
 
 
@@ -147,16 +176,19 @@ def characterise(folder):
     v27, slopes = [], []
     for code in codes:
         temps, volts = sweep(folder, code)
-        v27.append(volts[SWEEP_TEMPS.index(25)] + (volts[SWEEP_TEMPS.index(30)] - volts[SWEEP_TEMPS.index(25)]) * 0.4)
+        v27.append(volts[SWEEP_TEMPS.index(27)])
         slopes.append(slope(temps, volts))
         print(f"code {code}: VREF(27 C) {v27[-1]:.5f} V, slope {slopes[-1] * 1e6:.2f} uV/C", flush=True)
     step = (v27[-1] - v27[0]) / (codes[-1] - codes[0])
     control = """option temp=27
 op
 let vbe = v(a1)
+let r1 = v(b3) - v(b2)
 echo "vbe_v = $&vbe"
+echo "core_r1_v = $&r1"
 """
     log = run_deck(core_deck("VBE at 27 C", trim.MIDDLE_CODE, control), folder, "vbe")
+    check_running(read_figures(log, ["core_r1_v"])["core_r1_v"], "the VBE reading")
     print(f"vbe_v = {read_figures(log, ['vbe_v'])['vbe_v']:.5f}")
     print(f"v_star_v = {trim.zero_tc_voltage(codes, v27, slopes):.5f}")
     print(f"step_mv = {step * 1e3:.4f}")
@@ -183,7 +215,7 @@ def main(argv=None):
 
     print(f"sweeping -40 to 85 C at code {code}", flush=True)
     temps, volts = sweep(folder, code)
-    v_nominal = volts[SWEEP_TEMPS.index(25)]
+    v_nominal = volts[SWEEP_TEMPS.index(27)]
     print(f"vref_trimmed_v = {v_nominal:.6f}")
     print(f"tc_ppm = {trim.box_tc_ppm(temps, volts, v_nominal):.3f}")
 
