@@ -61,14 +61,14 @@ pytest:
 	python3 -m pytest -v tests
 
 # Every configuration in signoff/, whole
-signoff: netlist rtl
+signoff: netlist rtl layout extracted
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: netlist rtl pytest signoff
+test: netlist rtl layout extracted rules pytest signoff
 
 # Run one block bench standalone at the typical corner
 blocks: $(addprefix block-,$(BLOCK_BENCHES))
