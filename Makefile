@@ -9,7 +9,7 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method clean
+.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch clean
 all: netlist rtl
 
 netlist: $(NETLISTS) build/benches/core_probe.spice
@@ -82,6 +82,15 @@ block-%: benches/blocks/%.sp netlist
 loop-method:
 	@mkdir -p build/checks
 	cd build/checks && ngspice -b ../../benches/checks/loop_method.sp | tee loop_method.log | grep "pm_.*deg"
+
+# Record 300 mismatch samples of op, offset and trim at tt (outside CI, about an hour)
+mismatch: netlist rtl layout extracted
+	@mkdir -p build/mismatch
+	for bench in op offset trim; do \
+		signoff sim signoff/jabtrim.toml $$bench --corner tt --samples 300 --out build/mismatch/$$bench > build/mismatch/$$bench.log 2>&1; \
+		tail -3 build/mismatch/$$bench.log; \
+	done
+	python3 benches/mismatch_report.py build/mismatch doc/mismatch.rst
 
 clean:
 	rm -rf build

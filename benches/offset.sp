@@ -33,6 +33,10 @@ let r4 = (v(nvref) - v(nx)) / (-i(vref2))
 let r3 = (v(nx) - v(ny)) / i(vy2)
 let k = r4 / r3
 let vref0 = v(vref)
+let offset_a1 = (v(xcore.a2) - v(b3)) * 1e3
+let offset_a2 = (v(xcore.x) - v(a1)) * 1e3
+echo "offset_a1_mv = $&offset_a1"
+echo "offset_a2_mv = $&offset_a2"
 set k = "$&k"
 set vref0 = "$&vref0"
 echo "k = $k"

@@ -113,10 +113,34 @@ Offset of A2 through loop 1
 
 An offset at A2's input moves ``x``, and ``y`` follows by R2/(R2+R3), a third
 of it. The current of R2, and so of Q5, falls, and because Q5's collector is
-on ``a2`` loop 1 raises the unit current to restore ``a2``. This adds about
-0.45 to the gain of 2.42 that R4/R5 and R3 give, so the offset reaches VREF
-with 2.87 against K+1 = 2.83. K and R4/R5 are set by the zero-TC voltage, so
-the ratio cannot be moved by resizing alone.
+on ``a2`` loop 1 raises the unit current to restore ``a2``. In the first cut
+this added about 0.45 to the gain of 2.42 that R4/R5 and R3 give, so the
+offset reached VREF with 2.87 against K+1 = 2.83 (``gain_ratio_a2`` 1.013 to
+1.016). Three attempts were recorded:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Attempt
+     - ``gain_ratio_a2``
+     - Result
+   * - First cut, K = 1.85
+     - 1.013 to 1.016
+     - missed
+   * - One of Q5's four collectors on ``b3``, MA 1.75I, MB 1.25I
+     - 0.839 (A1 0.986 to 0.991)
+     - met, but rejected: the split is set by the areas of four units with
+       10 % sigma each, and VREF sigma rose to 1.67 % (40 samples at tt,
+       Q5 alone 20.1 mV)
+   * - Whole collector on ``a2``, bipolar array of 94 units, resistors
+       re-centred (K = 2.04)
+     - 0.9914 to 0.9915 (tt 0.9915)
+     - met at every corner, with little margin
+
+The sum of the two op-amps' gains stays near 5.5 for every collector split,
+so the split only moves the shortfall from one op-amp to the other. The
+ratio also moves with the trim code, because K does.
 
 Register reset held from time zero
 ----------------------------------
@@ -136,7 +160,104 @@ Whether ngspice then finds the running state directly or only through its
 transient fallback changed when the bench lines were merely reordered. The
 benches give the running state as a node-set hint, which the start-up bench
 must not carry, because with its zero initial conditions the hint stopped
-the first time point at fast_hot. One of the 30 mismatch samples of the
-``op`` bench still reaches its operating point through the fallback. A
-power-up transient in place of the operating point would remove the
-dependence and is not done yet.
+the first time point at fast_hot.
+
+Bipolar mismatch set the spread of VREF
+---------------------------------------
+
+The kit draws each npn13G2 instance's area with 10 % sigma, whatever its Nx,
+so a one-unit device has about 2.6 mV of VBE sigma. Mismatch switched on for
+one device group at a time (``mm_ok=0`` on the rest, 30 fixed-seed samples of
+the ``op`` bench at tt, first cut) gave this spread of VREF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Group
+     - VREF sigma (mV)
+   * - all devices
+     - 18.2
+   * - bipolar array
+     - 17.7
+   * - Q2 alone
+     - 13.8
+   * - Q1 alone
+     - 6.1
+   * - Q5 alone
+     - 4.5
+   * - Q3 alone, Q4 alone
+     - 4.2, 4.2
+   * - bias mirror
+     - 1.7
+   * - A1, A2
+     - 1.2, 1.0
+   * - resistor array
+     - 0.9
+   * - trim ladder, start-up
+     - 0.2, 0.0
+
+Q2 counts twice because ``a1`` is both part of stack A and the voltage that
+A2 copies to ``x``. The mirror, which the plan had blamed, gives less than a
+tenth. Averaging over units is the only cure in this model, so Q1 and Q5
+became 4 units, Q3 32, Q2 6 and Q4 48 (each pair still 1:8). With 4 units for
+Q2 and 32 for Q4 the spread was 9.2 mV (0.75 %, 100 samples), too close to
+the 0.75 % target, so Q2 and Q4 took the extra units.
+
+Each unit of stack A now runs at 1.25 uA, so VBE fell by 36 mV and the zero-TC
+point moved. R4's fixed part became 14 units and a half unit (two in
+parallel), R5 92 units, and the ladder strips 3.4 um, which put the zero-TC
+code at 16 with V* = 1.2279 V and a step of 3.88 mV. The trim constants in
+``python/jabtrim/trim.py`` come from ``--characterise`` on this core.
+
+Self-heating stalled the DC solver
+----------------------------------
+
+With the larger array, operating points and temperature sweeps failed at
+isolated points ("timestep too small" at Q1, or a jump of the sweep to a
+low-current solution), and a fully shorted dummy npn13G2 made the matrix
+singular. Each unit dissipates about 1 uW, which heats it by about 10 mK, so
+the schematic turns self-heating off (``selft=0``) and the extracted view of
+the array gets the same through ``layout/sim_netlist.py``. The dummies stay in
+the layout only, where the layout match drops them as shorted devices. On a
+mismatch sample that had failed both ways, the sweep then ran in 10 s instead
+of 50 s and stayed on the running branch.
+
+Every operating-point bench now checks, before it prints a figure, that R1
+holds more than 60 mV (2 delta-VBE is 84 to 134 mV); a core in the wrong state
+prints nothing, so its rows fail. Temperature sweeps run in 1 C steps, up and
+down from 27 C, where the operating point is known, and every point is
+checked.
+
+Low-current DC solution
+-----------------------
+
+A sweep in 5 C steps at ss, 3.6 V, jumped at -35 C to a second DC solution:
+R1 at 3.9 mV, A2's output at the rail and M1 off, VREF at 0.70 V and PB at
+2.76 V. The start-up's sense node is high in that state, because its sink is
+biased from the core and scales with it, so the kick does not fire. Operating
+points started from a node-set hint on that state, at 3.0 and 3.6 V, from -40
+to 85 C and at the three process corners, all ended in the running state, and
+the supply dips of the ``dips`` bench all recovered. The state is recorded as
+open (``startup_low_state``) until the detector has a threshold that does not
+scale with the core's current.
+
+Loop measurement
+----------------
+
+A series voltage source alone at an op-amp's output reads the loop gain too
+high when the output impedance is not small against the load near crossover.
+Both loop benches now inject a voltage and then a current at the same point
+and combine them after Middlebrook. ``make loop-method`` checks this on a
+two-pole loop with 1000 of gain, poles at 1 kHz and 1 MHz, and a quarter of
+its capacitance on the load side: the margin is 51.9 degrees by hand and by
+double injection, and 61.1 degrees by voltage injection alone.
+
+Supply dips
+-----------
+
+The ``dips`` bench powers the macro up over 100 us and then drops ``vdd`` to
+2.0 V and to 1.0 V for 20 us, and to 0 V for 5 us and for 100 us. VREF came
+back to within 0.1 mV of its value before each dip at every corner, so the
+dead state the first cut's review expected (PC high, ``nbias`` at 0 V) was
+not reached. The ``dip_recovery`` row keeps the case.

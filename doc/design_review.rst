@@ -195,3 +195,145 @@ were reviewed against the specification in the same way, by hand.
      - misses trim_yield
      - As SR1.
      - As SR1.
+
+Review of the first cut in simulation
+-------------------------------------
+
+The first cut was run outside CI, over 60 mismatch samples, at the crossings
+of the ranges and with other loop measurements. Each finding below was
+repaired in the corners, mismatch and drawn-core work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - RV1
+     - 60 samples of the ``trim`` bench at tt: VREF sigma 1.48 % before
+       trim, trimmed TC median 12.7, p90 24.1 and worst 44.7 ppm/C. The
+       parts trimmed farthest from code 16 were the worst.
+     - serious
+     - The spread came from the bipolar array (17.7 of 18.2 mV), not the
+       mirror. Q1 and Q5 became 4 units, Q2 6, Q3 32 and Q4 48, and the
+       resistors were re-centred (design notes, bipolar mismatch).
+     - Row ``tc_mismatch`` (30 samples), ``make mismatch`` (300 samples,
+       ``doc/mismatch.rst``).
+   * - RV2
+     - A VBE reading stopped with "timestep too small" at Q1, and every
+       operating-point bench failed at 3.6 V and -40 C.
+     - serious
+     - Self-heating off in the array (about 10 mK of heating), dummies in
+       the layout only, sweeps in 1 C steps from 27 C, and every operating
+       point checked (R1 above 60 mV) before a figure is printed.
+     - Every bench; ``make crossings``. The low-current DC solution (CC3)
+       stays open.
+   * - RV3
+     - A voltage injection alone read 66.1 degrees at fast_hot where double
+       injection gave 59.9.
+     - serious
+     - ``loop1`` and ``loop2`` use double injection after Middlebrook.
+     - Rows pm_a1, pm_a2; ``make loop-method`` (51.9 degrees by hand and by
+       double injection, 61.1 by voltage injection alone).
+   * - RV4
+     - At fast_hot A2's MCR had 30 mV above vdsat, A1's folding sources and
+       NMOS mirror were in triode, and MY sank 1.983 times NY's current.
+     - degrades
+     - A1's and A2's cascodes get their own bias diodes, and every saturated
+       device has at least 100 mV above vdsat at every corner. MY's ratio
+       error comes from its lower VDS and is trimmed out with the rest.
+     - ``op`` with device probes; A1 122 mV or more at every corner.
+   * - RV5
+     - A2's offset reached VREF with 1.013 to 1.016 of K+1.
+     - misses offset_a2
+     - Three attempts (design notes). The split collector of Q5 met the row
+       but broke VREF sigma and was rejected. The re-centred core with
+       K = 2.04 gives 0.991.
+     - Row offset_a2, met at every corner with little margin.
+   * - RV6
+     - The mux passes each node through one device where the specification
+       names transmission gates.
+     - misses the specification's mux
+     - Complementary gates with the same slow turn-on.
+     - Rows testpin, codes_vref_hold.
+
+Review of the changed plan
+--------------------------
+
+The changes above were written into the plan (C1 the 76-unit array, C2 one
+of Q5's collectors on ``b3``, C3 the re-centred resistors, C4 the trim
+constants, C5 the checked operating points and double injection, C6 the
+single-device mux gates as a deviation) and read by a reviewer who had only
+the specification and the changed plan. The reviewer built a hand model of
+the core from the kit's model card, which reproduced the group spreads
+within 10 % and the offset gains within 0.02.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - CC1
+     - C2 sets the share of Q5's current on ``a2`` by the areas of four
+       units with 10 % sigma each: 2.2 % sigma of Q5's current, 17 mV of
+       VREF. Simulated: 1.67 % over 40 samples.
+     - misses vref_sigma
+     - C2 reverted.
+     - Row vref_sigma.
+   * - CC2
+     - The sum of both op-amps' offset gains stays near 5.5 for every split
+       of Q5's collector, so no split puts both below K+1 with margin, and
+       the ratio moves with the trim code.
+     - misses offset_a1 or offset_a2
+     - C2 reverted; the re-centred core meets both rows at the middle code.
+     - Rows offset_a1, offset_a2.
+   * - CC3
+     - A second DC solution with the core at a few per cent of its current,
+       in which the start-up's sense node is high, so the kick does not fire.
+     - blocks
+     - A detector threshold that does not scale with the core's current.
+       Not built: operating points from a hint on that state, over corners,
+       supplies and temperatures, and every supply dip ended in the running
+       state.
+     - Open, listed as startup_low_state; ``dips`` row.
+   * - CC4
+     - V* follows VBE with -0.81, so a chuck 1 K off moves V* by about
+       1 mV and the trimmed box by about 0.3 mV.
+     - degrades production TC
+     - The trim procedure asks for the chuck at 27 C within 0.5 K.
+     - README, trim procedure.
+   * - CC5
+     - ``a1`` is 0.578 V at fast_hot, below A2's stated input range.
+     - note
+     - A2 is designed for 0.55 to 0.80 V.
+     - ``op`` with device probes.
+   * - CC6
+     - At 0.16 uA a unit, Q4's VBE falls below the model card's stated
+       range.
+     - note
+     - Stated in the datasheet when it is written.
+     - Open with the datasheet.
+   * - CC7
+     - C6 keeps single-device mux gates, against the specification.
+     - misses the specification's mux
+     - Complementary gates (RV6).
+     - As RV6.
+   * - CC8
+     - Stack B's larger capacitance could hold ``b2`` low after a kick while
+       ``a2`` rises, above 1.5 V of VCE on Q5 at slow_cold.
+     - note
+     - Check the start-up peak at slow_cold and 3.6 V.
+     - Row vce_startup; ``make crossings``.
+
+The reviewer also checked and found sound the headroom of A1's inputs
+(1.180 to 1.520 V) and of the PMOS legs at 3.0 V, VCE in steady state (0.72 to
+0.84 V), the supply current (11I), the re-centred resistors (VREF 1.24 V by
+hand, reach 4.74 %), the loops after the change, and the lower current
+density (beta 716 to 787).
