@@ -9,7 +9,7 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch clean
+.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch crossings clean
 all: netlist rtl
 
 netlist: $(NETLISTS) build/benches/core_probe.spice
@@ -91,6 +91,19 @@ mismatch: netlist rtl layout extracted
 		tail -3 build/mismatch/$$bench.log; \
 	done
 	python3 benches/mismatch_report.py build/mismatch doc/mismatch.rst
+
+# Run each block's shortest bench once at the crossings of the ranges (outside CI)
+CROSSING_BENCHES := op offset loop1 loop2 psrr trim dips macro
+crossings: netlist rtl layout extracted
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/jabtrim.toml $$bench --corner slow_cold --at vdd=3.6 --out build/crossings/run > build/crossings/$${bench}_slow_cold_3v6.log 2>&1; \
+		signoff sim signoff/jabtrim.toml $$bench --corner fast_hot --at vdd=3.0 --out build/crossings/run > build/crossings/$${bench}_fast_hot_3v0.log 2>&1; \
+		signoff sim benches/crossings.toml $$bench --corner ss_passives_fast --out build/crossings/run > build/crossings/$${bench}_ss_passives_fast.log 2>&1; \
+		signoff sim benches/crossings.toml $$bench --corner ff_passives_slow --out build/crossings/run > build/crossings/$${bench}_ff_passives_slow.log 2>&1; \
+		echo "crossings of $$bench done"; \
+	done
+	python3 benches/crossings_report.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

@@ -20,11 +20,11 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
       MA 2I    MB I     MN I     MR 7I
        │        │        │        │
       a2       b3       NB ─ MY  vref ─── test mux ── atest
-      Q1       R1        (2I     │  M1 follower, gate from A2
-      a1       b2 ─ Q5    at y)  │
-      Q2       Q3 8u  │          trim ladder (5 bits, PMOS switches)
+      Q1 4u    R1        (2I     │  M1 follower, gate from A2
+      a1       b2 ─ Q5 4u at y)  │
+      Q2 6u    Q3 32u │          trim ladder (5 bits, PMOS switches)
        │       b1     R2         │
-      vss      Q4 8u  │          R4
+      vss      Q4 48u │          R4
                vss    y ── R3 ── x ── R5 ── vss
 
  A1: b3 against a2, drives PB        A2: a1 against x, drives M1's gate
@@ -105,20 +105,25 @@ bench (`make block-test_mux`) and the dip of `vref` from the `macro` bench.
 At 27 C and the middle trim code 16, read `atest` with code 001 (VREF) and
 with code 010 (VBE), then set
 
-    V*   = 1.2529 V - 0.994 (VBE - 0.70771 V)
-    code = 16 + round((V* - VREF) / 4.01 mV)
+    V*   = 1.2279 V - 0.814 (VBE - 0.66022 V)
+    code = 16 + round((V* - VREF) / 3.88 mV)
 
 clamped to 0 to 31, and drive the code on `trim[4:0]`. The trimmed R4 also
 scales the VBE term, so the zero-TC voltage V* of each part follows its VBE.
 The constants come from `python3 -m jabtrim.trim_bench --characterise`, run
 at tt on the trim bench's netlist and again with the bipolar models at their
-two corners, and VBE 0.70771 V is the tt reading through the test pin. The
+two corners, and VBE 0.66022 V is the tt reading through the test pin. The
 procedure is in `python/jabtrim/trim.py`.
+
+Hold the part at 27 C within 0.5 K while you read it. VBE falls by about
+1.2 mV/K, so a part 1 K off moves V* by about 1 mV and leaves about 0.3 mV
+more in the trimmed box from -40 to 85 C.
 
 ## Using it
 
 You need the project's sign-off command `signoff`, with ngspice 45, xschem,
-Icarus Verilog and Python 3 with pytest, and the IHP SG13G2 kit under
+Icarus Verilog, Magic, KLayout's Python module and Python 3 with pytest,
+and the IHP SG13G2 kit under
 `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN failed only on the rows listed in `signoff/pending`.
 
@@ -127,8 +132,9 @@ its figures:
 
     make macro
 
-Run the tests (netlists from source, pytest, then `signoff run` on every
-configuration in `signoff/`):
+Run the tests (netlists from source, the drawn blocks from their Magic
+scripts with the project's own layout rule check, pytest, then `signoff run`
+on every configuration in `signoff/`):
 
     make test
 
@@ -137,6 +143,7 @@ configuration in `signoff/`):
 | `xschem/` | leaf cells; `gen_arrays.py` and `trim_ladder.py` type out the regular arrays and the ladder |
 | `spice/` | `bandgap_core` and `jabtrim`, hand-written above the leaves |
 | `rtl/` | test register and its co-simulation wrapper |
-| `benches/` | sign-off benches; `benches/blocks/` holds each leaf's own bench (`make block-NAME`) |
+| `benches/` | sign-off benches; `benches/blocks/` holds each leaf's own bench (`make block-NAME`), `benches/checks/` the check of the loop measurement (`make loop-method`) |
+| `layout/` | Magic scripts of the drawn blocks (`make layout`), the project's layout rule check (`make rules`) and the plot script of `doc/images/` |
 | `python/jabtrim/` | trim procedure and the trim bench |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, and the mismatch and crossing records (`make mismatch`, `make crossings`, outside CI) |
