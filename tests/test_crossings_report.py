@@ -9,6 +9,9 @@ spec.loader.exec_module(report)
 
 def test_figures_and_missed_rows_are_read(tmp_path):
     print("the bench's figure line is kept and a missed row is counted once")
+    for name in ("fast_hot_3v0", "ss_passives_fast", "ff_passives_slow"):
+        (tmp_path / f"psrr_{name}.log").write_text(
+            "psrr x: psrr_10k_db=70.2\nrow psrr, met on the schematic: 70.2 dB\n")
     (tmp_path / "psrr_slow_cold_3v6.log").write_text(
         "psrr slow_cold vdd=3.6: psrr_10k_db=48.1\n"
         "row psrr, missed on the schematic: 48.1 dB (at least 50) at slow_cold\n"
