@@ -62,33 +62,49 @@ def percentile(values, share):
 
 
 def summary(root):
-    """Figures of the record, from the three benches' sample runs."""
+    """Figures of the record, from the sample runs of the benches that ran."""
     results = {}
     failures = {}
     counts = {}
     for bench, log_name, names in BENCHES:
-        counts[bench], values, failures[bench] = read_bench(root, bench, log_name, names)
+        try:
+            counts[bench], values, failures[bench] = read_bench(root, bench, log_name, names)
+        except FileNotFoundError:
+            counts[bench], failures[bench] = 0, []
+            continue
         results.update(values)
-    vref = results["vref_v"]
-    tc = results["tc_ppm"]
-    if len(vref) < 2 or len(tc) < 2 or len(results["offset_a1_mv"]) < 2:
-        raise ValueError("too few samples ran to give a spread")
-    return {
-        "counts": counts,
-        "failures": failures,
-        "vref_mean_v": statistics.mean(vref),
-        "vref_sigma_mv": statistics.stdev(vref) * 1e3,
-        "vref_sigma_pct": statistics.stdev(vref) / statistics.mean(vref) * 100,
-        "offset_a1_sigma_mv": statistics.stdev(results["offset_a1_mv"]),
-        "offset_a2_sigma_mv": statistics.stdev(results["offset_a2_mv"]),
-        "tc_median": statistics.median(tc),
-        "tc_p99": percentile(tc, 0.99),
-        "tc_worst": max(tc),
-        "tc_over_40": sum(value > 40 for value in tc),
-        "tc_over_25": sum(value > 25 for value in tc),
-        "tc_count": len(tc),
-        "codes": (min(results["code"]), max(results["code"])),
-    }
+    if not any(counts.values()):
+        raise FileNotFoundError(f"no sample runs under {root}")
+    figures = {"counts": counts, "failures": failures}
+    if counts["op"]:
+        vref = results["vref_v"]
+        if len(vref) < 2:
+            raise ValueError("too few op samples ran to give a spread")
+        figures["vref_sigma_mv"] = statistics.stdev(vref) * 1e3
+        figures["vref_sigma_pct"] = statistics.stdev(vref) / statistics.mean(vref) * 100
+    if counts["offset"]:
+        figures["offset_a1_sigma_mv"] = statistics.stdev(results["offset_a1_mv"])
+        figures["offset_a2_sigma_mv"] = statistics.stdev(results["offset_a2_mv"])
+    if counts["trim"]:
+        tc = results["tc_ppm"]
+        figures.update({
+            "tc_median": statistics.median(tc),
+            "tc_p99": percentile(tc, 0.99),
+            "tc_worst": max(tc),
+            "tc_over_40": sum(value > 40 for value in tc),
+            "tc_over_25": sum(value > 25 for value in tc),
+            "tc_count": len(tc),
+            "codes": (min(results["code"]), max(results["code"])),
+        })
+    return figures
+
+
+def shown(figures, key, form):
+    """A figure in the given format, or 'not run' when its bench did not run."""
+    if key not in figures:
+        return "not run"
+    value = figures[key]
+    return form.format(*value) if isinstance(value, tuple) else form.format(value)
 
 
 def write(figures, target):
@@ -121,28 +137,29 @@ def write(figures, target):
         "     - Value",
         "     - Target",
         f"   * - VREF sigma before trim ({counts['op']} samples)",
-        f"     - {figures['vref_sigma_mv']:.2f} mV, {figures['vref_sigma_pct']:.3f} %",
+        "     - " + (shown(figures, "vref_sigma_mv", "{:.2f} mV") + ", " + shown(figures, "vref_sigma_pct", "{:.3f} %")
+                     if "vref_sigma_mv" in figures else "not run"),
         "     - 0.75 % (specification 1.5 %)",
         f"   * - A1 input offset sigma ({counts['offset']} samples)",
-        f"     - {figures['offset_a1_sigma_mv']:.3f} mV",
+        "     - " + shown(figures, "offset_a1_sigma_mv", "{:.3f} mV"),
         "     - 0.5 mV",
         f"   * - A2 input offset sigma ({counts['offset']} samples)",
-        f"     - {figures['offset_a2_sigma_mv']:.3f} mV",
+        "     - " + shown(figures, "offset_a2_sigma_mv", "{:.3f} mV"),
         "     - 0.5 mV",
-        f"   * - Trimmed TC, median ({figures['tc_count']} parts)",
-        f"     - {figures['tc_median']:.2f} ppm/C",
+        f"   * - Trimmed TC, median ({counts['trim']} parts)",
+        "     - " + shown(figures, "tc_median", "{:.2f} ppm/C"),
         "     -",
         "   * - Trimmed TC, 99th percentile",
-        f"     - {figures['tc_p99']:.2f} ppm/C",
+        "     - " + shown(figures, "tc_p99", "{:.2f} ppm/C"),
         "     - 25 ppm/C",
         "   * - Trimmed TC, worst part",
-        f"     - {figures['tc_worst']:.2f} ppm/C",
+        "     - " + shown(figures, "tc_worst", "{:.2f} ppm/C"),
         "     - 40 ppm/C",
         "   * - Parts over 40 ppm/C, over 25 ppm/C",
-        f"     - {figures['tc_over_40']}, {figures['tc_over_25']}",
+        "     - " + (f"{figures['tc_over_40']}, {figures['tc_over_25']}" if "tc_over_40" in figures else "not run"),
         "     - 0, at most 1 %",
         "   * - Codes picked",
-        f"     - {figures['codes'][0]:.0f} to {figures['codes'][1]:.0f}",
+        "     - " + shown(figures, "codes", "{:.0f} to {:.0f}"),
         "     - 0 to 31",
         "",
         "Failures",
@@ -151,6 +168,9 @@ def write(figures, target):
     ]
     any_failure = False
     for bench, _, _ in BENCHES:
+        if not counts[bench]:
+            any_failure = True
+            lines.append(f"- ``{bench}``: not run")
         for sample, reason in figures["failures"][bench]:
             any_failure = True
             lines.append(f"- ``{bench}`` {sample}: {reason}")
@@ -164,8 +184,8 @@ def main(root, target):
     figures = summary(root)
     write(figures, target)
     failed = sum(len(items) for items in figures["failures"].values())
-    print(f"wrote {target}: VREF sigma {figures['vref_sigma_pct']:.3f} %, "
-          f"TC worst {figures['tc_worst']:.2f} ppm/C, {failed} failed samples")
+    print(f"wrote {target}: VREF sigma {shown(figures, 'vref_sigma_pct', '{:.3f} %')}, "
+          f"TC worst {shown(figures, 'tc_worst', '{:.2f} ppm/C')}, {failed} failed samples")
 
 
 if __name__ == "__main__":

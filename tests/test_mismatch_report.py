@@ -57,3 +57,13 @@ def test_missing_runs_fail(tmp_path):
     print("a bench with no sample folders must fail")
     with pytest.raises(FileNotFoundError):
         report.summary(tmp_path)
+
+
+def test_bench_not_run_is_written_as_not_run(tmp_path):
+    print("with only op samples, the offsets and the TC read 'not run'")
+    make_samples(tmp_path, "op", "run.log", ["vref_v = 1.2\n", "vref_v = 1.3\n"])
+    figures = report.summary(tmp_path)
+    report.write(figures, tmp_path / "out.rst")
+    text = (tmp_path / "out.rst").read_text()
+    assert "``trim``: not run" in text and "``offset``: not run" in text
+    assert "Every sample of the three benches ran" not in text
