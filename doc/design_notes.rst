@@ -202,7 +202,8 @@ A2 copies to ``x``. The mirror, which the plan had blamed, gives less than a
 tenth. Averaging over units is the only cure in this model, so Q1 and Q5
 became 4 units, Q3 32, Q2 6 and Q4 48 (each pair still 1:8). With 4 units for
 Q2 and 32 for Q4 the spread was 9.2 mV (0.75 %, 100 samples), too close to
-the 0.75 % target, so Q2 and Q4 took the extra units.
+the 0.75 % target, so Q2 and Q4 took the extra units. The 30-sample ``op`` run at tt with the drawn
+arrays and A1 extracted gave 0.56 %.
 
 Each unit of stack A now runs at 1.25 uA, so VBE fell by 36 mV and the zero-TC
 point moved. R4's fixed part became 14 units and a half unit (two in
@@ -257,7 +258,9 @@ Supply dips
 -----------
 
 The ``dips`` bench powers the macro up over 100 us and then drops ``vdd`` to
-2.0 V and to 1.0 V for 20 us, and to 0 V for 5 us and for 100 us. VREF came
-back to within 0.1 mV of its value before each dip at every corner, so the
-dead state the first cut's review expected (PC high, ``nbias`` at 0 V) was
-not reached. The ``dip_recovery`` row keeps the case.
+2.0 V and to 1.0 V for 20 us, and to 0 V for 5 us and for 100 us. In runs at
+tt, slow_cold and fast_hot (``signoff sim signoff/jabtrim.toml dips``, before
+self-heating was turned off) VREF came back to its value before each dip as
+far as the four printed digits show, so the dead state that the first cut's
+review expected (PC high, ``nbias`` at 0 V) was not reached. The
+``dip_recovery`` row keeps the case at every corner.
