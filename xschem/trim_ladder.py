@@ -91,9 +91,9 @@ def build():
                 sheet.strip(f"R{strip_count}", x + STRIP_PITCH * strip, UNIT_PITCH * unit,
                             upper, lower, STRIP_LENGTH)
         sheet.text(f"bit {bit}: {units} unit(s) of {STRIPS_PER_UNIT} strips in parallel, "
-                   f"unit 567 ohm = 3.8 mV at 6.7 uA", x, -90)
+                   f"unit about 615 ohm = 3.9 mV at 6.3 uA", x, -90)
         if bit == 0:
-            sheet.text("l=3.075u strips, not one 0.84u strip: contact share 9% instead of 25%, "
+            sheet.text("l=3.4u strips rather than one short strip keep the contact share small, "
                        "so the unit tempco stays near the long core units", x, -70)
 
         # shorting switch, well on vref

@@ -24,8 +24,8 @@ C {lab_pin.sym} 40 30 0 0 {name=l4 lab=tap1}
 C {sg13g2_pr/rppd.sym} 80 0 0 0 {name=R3 w=0.5e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 -30 0 0 {name=l5 lab=vref}
 C {lab_pin.sym} 80 30 0 0 {name=l6 lab=tap1}
-T {bit 0: 1 unit(s) of 3 strips in parallel, unit 567 ohm = 3.8 mV at 6.7 uA} 0 -90 0 0 0.2 0.2 {}
-T {l=3.075u strips, not one 0.84u strip: contact share 9% instead of 25%, so the unit tempco stays near the long core units} 0 -70 0 0 0.2 0.2 {}
+T {bit 0: 1 unit(s) of 3 strips in parallel, unit about 615 ohm = 3.9 mV at 6.3 uA} 0 -90 0 0 0.2 0.2 {}
+T {l=3.4u strips rather than one short strip keep the contact share small, so the unit tempco stays near the long core units} 0 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -250 0 0 {name=M0 l=0.4u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -220 0 0 {name=l7 lab=tap1}
 C {lab_pin.sym} 180 -250 0 0 {name=l8 lab=g0}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 440 130 0 0 {name=l22 lab=tap2}
 C {sg13g2_pr/rppd.sym} 480 100 0 0 {name=R9 w=0.5e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 70 0 0 {name=l23 lab=seg1_1}
 C {lab_pin.sym} 480 130 0 0 {name=l24 lab=tap2}
-T {bit 1: 2 unit(s) of 3 strips in parallel, unit 567 ohm = 3.8 mV at 6.7 uA} 400 -90 0 0 0.2 0.2 {}
+T {bit 1: 2 unit(s) of 3 strips in parallel, unit about 615 ohm = 3.9 mV at 6.3 uA} 400 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -250 0 0 {name=M1 l=0.4u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -220 0 0 {name=l25 lab=tap2}
 C {lab_pin.sym} 580 -250 0 0 {name=l26 lab=g1}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 840 330 0 0 {name=l52 lab=tap3}
 C {sg13g2_pr/rppd.sym} 880 300 0 0 {name=R21 w=0.5e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 270 0 0 {name=l53 lab=seg2_3}
 C {lab_pin.sym} 880 330 0 0 {name=l54 lab=tap3}
-T {bit 2: 4 unit(s) of 3 strips in parallel, unit 567 ohm = 3.8 mV at 6.7 uA} 800 -90 0 0 0.2 0.2 {}
+T {bit 2: 4 unit(s) of 3 strips in parallel, unit about 615 ohm = 3.9 mV at 6.3 uA} 800 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -250 0 0 {name=M2 l=0.4u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -220 0 0 {name=l55 lab=tap3}
 C {lab_pin.sym} 980 -250 0 0 {name=l56 lab=g2}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1240 730 0 0 {name=l106 lab=tap4}
 C {sg13g2_pr/rppd.sym} 1280 700 0 0 {name=R45 w=0.5e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 670 0 0 {name=l107 lab=seg3_7}
 C {lab_pin.sym} 1280 730 0 0 {name=l108 lab=tap4}
-T {bit 3: 8 unit(s) of 3 strips in parallel, unit 567 ohm = 3.8 mV at 6.7 uA} 1200 -90 0 0 0.2 0.2 {}
+T {bit 3: 8 unit(s) of 3 strips in parallel, unit about 615 ohm = 3.9 mV at 6.3 uA} 1200 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=M3 l=0.4u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -220 0 0 {name=l109 lab=tap4}
 C {lab_pin.sym} 1380 -250 0 0 {name=l110 lab=g3}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 1640 1530 0 0 {name=l208 lab=r4}
 C {sg13g2_pr/rppd.sym} 1680 1500 0 0 {name=R93 w=0.5e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1470 0 0 {name=l209 lab=seg4_15}
 C {lab_pin.sym} 1680 1530 0 0 {name=l210 lab=r4}
-T {bit 4: 16 unit(s) of 3 strips in parallel, unit 567 ohm = 3.8 mV at 6.7 uA} 1600 -90 0 0 0.2 0.2 {}
+T {bit 4: 16 unit(s) of 3 strips in parallel, unit about 615 ohm = 3.9 mV at 6.3 uA} 1600 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -250 0 0 {name=M4 l=0.4u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -220 0 0 {name=l211 lab=r4}
 C {lab_pin.sym} 1780 -250 0 0 {name=l212 lab=g4}
