@@ -88,7 +88,7 @@ C {lab_pin.sym} 320 420 0 0 {name=p55 lab=y}
 C {lab_pin.sym} 280 450 0 0 {name=p56 lab=ny}
 C {lab_pin.sym} 320 480 0 0 {name=p57 lab=vss}
 C {lab_pin.sym} 320 450 0 0 {name=p58 lab=vss}
-T {MY: 2 units, exactly 2I at y; L=8u keeps CLM error small down to 0.35 V} 340 440 0 0 0.2 0.2 {}
+T {MY: 2 units for 2I at y. Its VDS is y (0.33 to 0.59 V), below NY's VGS, so it sinks about 1 % less (1.983 times NY at fast_hot in the first cut); the trim takes the error out} 340 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=NB l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=p59 lab=nbias}
 C {lab_pin.sym} 580 450 0 0 {name=p60 lab=nbias}
