@@ -33,37 +33,43 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 
 ## Results
 
-Figures of `signoff run signoff/jabtrim.toml`, all on the schematic (no
-block is drawn yet), worst over the corners tt (3.3 V, 27 C), slow_cold
-(ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). Rows not met are listed
-in `signoff/pending`.
+Figures of `signoff run signoff/jabtrim.toml` as `.ci/run` runs it on a clean
+clone, worst over the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C)
+and fast_hot (ff, 3.6 V, 85 C). The bipolar array, the resistor array and A1
+are simulated from their extracted layouts (capacitance only) in every core
+and macro bench; the trim ladder, A2, the bias mirror, the start-up cell,
+the test mux and the level shifters from their schematics. Rows not met are
+listed in `signoff/pending`.
 
-| row | figure | limit | result, worst corner | status |
-|---|---|---|---|---|
-| function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2597 V | met |
-| function | the same at every corner | 1.19375 to 1.30625 V | 1.2543 to 1.2628 V | met |
-| tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 8.57 ppm/C (tt) | met |
-| weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.970 (fast_hot) | met |
-| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.805 (slow_cold) | met |
-| offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 1.015 (fast_hot) | missed |
-| vref_sigma | sigma of VREF before trim, 30 samples | at most 1.5 % | 1.44 % (tt) | met |
-| trim_range | reach of the trim at 27 C | at least 4.5 % | 4.68 % (slow_cold) | met |
-| pm_a1 | phase margin of loop 1 | at least 55 deg | 66.1 deg (fast_hot) | met |
-| pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 61.7 deg (fast_hot) | met |
-| idd | current from both supplies, tt | at most 120 uA | 92.1 uA | met |
-| startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | met |
-| vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.874 V, 1.087 V (slow_cold) | met |
-| psrr | supply rejection at 10 kHz | at least 50 dB | 70.4 dB (fast_hot) | met |
-| ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 3.57 mV (fast_hot) | met |
-| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.021 mV (tt) | met |
-| testreg_bench, testreg_reset | register bench failures, unknown outputs | 0 | 0, 0 | met |
-| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.712 mV (fast_hot) | met |
-| startup_loaded, testpin_loaded, function_loaded, vce_startup_loaded | the same rows with 10 pF and 2 uA on vref | as above | 0 us, 0.031 mV, 1.2543 to 1.2628 V, 1.107 V | met |
-| model, trim_yield, flow_* | model, trim yield, register flow | | not built | open |
+| row | figure | limit | result, worst corner | view | status |
+|---|---|---|---|---|---|
+| function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2269 V | extracted core | met |
+| function | the same at every corner | 1.19375 to 1.30625 V | 1.2206 to 1.2308 V | extracted core | met |
+| tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 9.71 ppm/C (fast_hot) | extracted core | met |
+| tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | see the CI log | extracted core | project row |
+| weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.957 (fast_hot) | extracted core | met |
+| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.823 (tt) | extracted core | met |
+| offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.993 (slow_cold) | extracted core | met |
+| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.666 % over 300 samples (`make mismatch`) | extracted core | met |
+| trim_range | reach of the trim at 27 C | at least 4.5 % | 4.648 % (slow_cold) | extracted core | met |
+| pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 64.2 deg (fast_hot) | extracted core | met |
+| pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 59.9 deg (fast_hot) | extracted core | met |
+| idd | current from both supplies, tt | at most 120 uA | 91.4 uA | extracted core | met |
+| startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | extracted core | met |
+| vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 0.854 V (slow_cold) | extracted core | met |
+| psrr | supply rejection at 10 kHz | at least 50 dB | 74.7 dB (fast_hot) | extracted core | met |
+| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.039 mV (fast_hot) | extracted core | met |
+| model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
-The stretch rows are met as well: 8.57 ppm/C against 25 ppm/C, and 70.4 dB
-against 65 dB. The project's own rows (codes_vref_hold and the loaded rows)
-are defined in `signoff/jabtrim.toml`.
+The stretch rows are met as well: 9.71 ppm/C against 25 ppm/C, and 74.7 dB
+against 65 dB. The rows ripple, codes_vref_hold, dip_recovery, the loaded
+rows and testreg are run by the same command; their figures are in its log
+and in `build/signoff/jabtrim/spec/table.md`. The project's own rows
+(codes_vref_hold, dip_recovery, tc_mismatch and the loaded rows) are defined
+in `signoff/jabtrim.toml`. The drawn blocks have configurations of their own
+(`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
+`signoff/opamp_a1.toml`): zero DRC errors, a layout match and one row each.
+The 300-sample record is in `doc/mismatch.rst`.
 
 ## Pins
 
