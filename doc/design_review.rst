@@ -242,10 +242,12 @@ repaired in the corners, mismatch and drawn-core work.
      - At fast_hot A2's MCR had 30 mV above vdsat, A1's folding sources and
        NMOS mirror were in triode, and MY sank 1.983 times NY's current.
      - degrades
-     - A1's and A2's cascodes get their own bias diodes, and every saturated
-       device has at least 100 mV above vdsat at every corner. MY's ratio
-       error comes from its lower VDS and is trimmed out with the rest.
-     - ``op`` with device probes; A1 122 mV or more at every corner.
+     - A1's cascodes get their own bias diodes, so every saturated device of
+       A1 has at least 100 mV above vdsat at every corner. MY's ratio error
+       comes from its lower VDS and is trimmed out with the rest; its comment
+       says so.
+     - ``op`` with device probes: A1 122 mV or more at every corner. A2 is
+       not reworked yet and is listed open (a2_margins).
    * - RV5
      - A2's offset reached VREF with 1.013 to 1.016 of K+1.
      - misses offset_a2
@@ -258,7 +260,8 @@ repaired in the corners, mismatch and drawn-core work.
        names transmission gates.
      - misses the specification's mux
      - Complementary gates with the same slow turn-on.
-     - Rows testpin, codes_vref_hold.
+     - Not built; listed open (transmission_gates). Rows testpin and
+       codes_vref_hold cover the present gates.
 
 Review of the changed plan
 --------------------------
