@@ -263,4 +263,7 @@ tt, slow_cold and fast_hot (``signoff sim signoff/jabtrim.toml dips``, before
 self-heating was turned off) VREF came back to its value before each dip as
 far as the four printed digits show, so the dead state that the first cut's
 review expected (PC high, ``nbias`` at 0 V) was not reached. The
-``dip_recovery`` row keeps the case at every corner.
+``dip_recovery`` row keeps the case at every corner. With the bipolar array
+extracted from its layout, the bench's 100 us power-up stopped with
+"timestep too small" at an npn13G2 at slow_cold and fast_hot in the
+clean-clone run, so no dip was simulated there, and the row is listed open.
