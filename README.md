@@ -44,9 +44,9 @@ listed in `signoff/pending`.
 | row | figure | limit | result, worst corner | view | status |
 |---|---|---|---|---|---|
 | function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2269 V | extracted core | met |
-| function | the same at every corner | 1.19375 to 1.30625 V | 1.2206 to 1.2308 V | extracted core | met |
+| function | the same at every corner | 1.19375 to 1.30625 V | 1.2206 (fast_hot), 1.2269 V (tt); the slow_cold run did not finish | extracted core | open |
 | tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 9.71 ppm/C (fast_hot) | extracted core | met |
-| tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | see the CI log | extracted core | project row |
+| tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | 17.6 ppm/C over samples 1 to 24; 25 to 30 gave no figure | extracted core | open |
 | weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.957 (fast_hot) | extracted core | met |
 | offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.823 (tt) | extracted core | met |
 | offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.993 (slow_cold) | extracted core | met |
@@ -58,13 +58,17 @@ listed in `signoff/pending`.
 | startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | extracted core | met |
 | vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 0.854 V (slow_cold) | extracted core | met |
 | psrr | supply rejection at 10 kHz | at least 50 dB | 74.7 dB (fast_hot) | extracted core | met |
-| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.039 mV (fast_hot) | extracted core | met |
+| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.039 mV (fast_hot); the slow_cold run did not finish | extracted core | open |
+| ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.127 mV (fast_hot); tt and slow_cold did not finish in 20 minutes | extracted core | open |
+| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 1.158 mV (fast_hot) | extracted core | missed |
+| dip_recovery | VREF after supply dips | at most 1 mV | 0 mV (tt); the power-up of the bench stopped at slow_cold and fast_hot | extracted core | open |
 | model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
 The stretch rows are met as well: 9.71 ppm/C against 25 ppm/C, and 74.7 dB
-against 65 dB. The rows ripple, codes_vref_hold, dip_recovery, the loaded
-rows and testreg are run by the same command; their figures are in its log
-and in `build/signoff/jabtrim/spec/table.md`. The project's own rows
+against 65 dB. The loaded rows and testreg are run by the same command; their
+figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
+figures above were read from the runs of that command in a clean clone,
+before it had finished. The project's own rows
 (codes_vref_hold, dip_recovery, tc_mismatch and the loaded rows) are defined
 in `signoff/jabtrim.toml`. The drawn blocks have configurations of their own
 (`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
