@@ -242,12 +242,16 @@ repaired in the corners, mismatch and drawn-core work.
      - At fast_hot A2's MCR had 30 mV above vdsat, A1's folding sources and
        NMOS mirror were in triode, and MY sank 1.983 times NY's current.
      - degrades
-     - A1's cascodes get their own bias diodes, so every saturated device of
-       A1 has at least 100 mV above vdsat at every corner. MY's ratio error
-       comes from its lower VDS and is trimmed out with the rest; its comment
-       says so.
-     - ``op`` with device probes: A1 122 mV or more at every corner. A2 is
-       not reworked yet and is listed open (a2_margins).
+     - A1's and A2's cascodes get their own bias diodes, so every saturated
+       device of both op-amps has at least 100 mV above vdsat at every
+       corner. A2's input pair is 160u/2u in weak inversion and its mirror
+       20u/20u; its cascode node nc holds the folds at 0.34 to 0.50 V. MY's
+       ratio error comes from its lower VDS and is trimmed out with the
+       rest; its comment says so.
+     - ``op`` with device probes at the three corners: A1 122 mV or more,
+       A2 141 mV or more (MSL and MSR at slow_cold). A2's offset sigma from
+       threshold-shift sensitivities is 0.42 mV; loop 2 keeps 70 degrees
+       with 60 pF at fast_hot.
    * - RV5
      - A2's offset reached VREF with 1.013 to 1.016 of K+1.
      - misses offset_a2
