@@ -9,6 +9,7 @@ vddd vddd 0 {vddd}
 
 * Middle trim code, tester load, vref load
 .include $ROOT/benches/macro_setup.spice
+.include $ROOT/benches/klu.spice
 .include $ROOT/benches/macro_nodeset.spice
 
 * Tester: reset, then 010, 011, 100, 011, 101, 011 and 010, each after the last

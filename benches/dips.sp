@@ -22,11 +22,15 @@ rsel4 sel4 0 1k
 
 * Middle trim code, tester load, vref load
 .include $ROOT/benches/macro_setup.spice
+.include $ROOT/benches/klu.spice
 
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xdut.b3) v(xdut.b2) v(xdut.xcore.sense) v(xdut.pb) v(xdut.xcore.pc) v(xdut.xcore.nbias)
-tran 0.1u 1450u 0 1u uic
+* Limit the step to 0.1 us. With 1 us steps the run stopped at an npn13G2 of
+* the extracted array with a too small timestep, during the power-up at
+* slow_cold and fast_hot.
+tran 0.1u 1450u 0 0.1u uic
 
 * Check the power-up, then VREF just before each dip and 200 us after it
 let r1_run = v(xdut.b3) - v(xdut.b2)

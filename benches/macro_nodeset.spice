@@ -1,4 +1,7 @@
 * jabtrim macro operating point hint
 
 * Start the solver in the running state, not the zero-current one
-.nodeset v(xdut.pb)='vdd-1.2' v(vref)=1.25 v(xdut.a1)=0.67 v(xdut.xcore.a2)=1.34 v(xdut.b3)=1.34 v(xdut.xcore.x)=0.67 v(xdut.xcore.m1g)=0.4 v(xdut.xcore.sense)={vdd}
+* Hint only the mirror gate, the follower and the start-up sense node. The
+* bipolar stack nodes move by 0.35 V over the corners, and a hint at their
+* typical values made the operating point fail at slow_cold.
+.nodeset v(xdut.pb)='vdd-1.2' v(vref)=1.23 v(xdut.xcore.m1g)=0.4 v(xdut.xcore.sense)={vdd}

@@ -19,6 +19,7 @@ rsel4 sel4 0 1k
 
 * Middle trim code, tester load, vref load
 .include $ROOT/benches/macro_setup.spice
+.include $ROOT/benches/klu.spice
 .include $ROOT/benches/macro_nodeset.spice
 
 .control

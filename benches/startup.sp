@@ -24,6 +24,7 @@ xbs4 sel4 sel4_src vddd 0 sg13g2_buf_1
 
 * Middle trim code, tester load, vref load
 .include $ROOT/benches/macro_setup.spice
+.include $ROOT/benches/klu.spice
 
 .control
 set num_threads=1

@@ -235,13 +235,23 @@ Low-current DC solution
 
 A sweep in 5 C steps at ss, 3.6 V, jumped at -35 C to a second DC solution:
 R1 at 3.9 mV, A2's output at the rail and M1 off, VREF at 0.70 V and PB at
-2.76 V. The start-up's sense node is high in that state, because its sink is
-biased from the core and scales with it, so the kick does not fire. Operating
-points started from a node-set hint on that state, at 3.0 and 3.6 V, from -40
-to 85 C and at the three process corners, all ended in the running state, and
-the supply dips of the ``dips`` bench all recovered. The state is recorded as
-open (``startup_low_state``) until the detector has a threshold that does not
-scale with the core's current.
+2.76 V. With the drawn blocks extracted, the macro's transient operating
+point at slow_cold fell into the same kind of state (R1 at 1 mV, PB 0.65 V
+below ``vdd``), and a transient started there stayed off for 185 us, with
+VREF falling to 0.1 V. The start-up's sink MD was biased from ``nbias``, so
+it scaled with the core exactly as the sense current did, and the sense node
+stayed high in every state of the mirror.
+
+The sink is now a stack of seven 0.45u/40u NMOS with their gates at ``vdd``.
+It sinks 0.31 to 0.92 uA over the process corners, -40 to 85 C and 3.0 to
+3.6 V, whatever the core does. MS was widened to one mirror unit, so in the
+running state it sources I (3.6 uA or more) and the sense node sits high,
+while with the mirror nearly off it sources a few nA and the sink pulls the
+node low. The ``low_state`` bench holds the core in that state for the
+operating point and lets go at time zero: VREF is back in the function window
+after 5.5 us at tt, 53 us at slow_cold and 4.8 us at fast_hot. With the old
+sink the same case at slow_cold never recovered. The start-up now draws its
+sink current while released, 0.55 uA at slow_cold and 0.66 uA at fast_hot.
 
 Loop measurement
 ----------------
@@ -267,3 +277,44 @@ review expected (PC high, ``nbias`` at 0 V) was not reached. The
 extracted from its layout, the bench's 100 us power-up stopped with
 "timestep too small" at an npn13G2 at slow_cold and fast_hot in the
 clean-clone run, so no dip was simulated there, and the row is listed open.
+The step is now limited to 0.1 us. Both corners then ran through every dip
+and came back to within 0.001 mV of VREF before the dip (runs of the bench's
+deck by hand, with the extracted array).
+
+Macro operating point at slow_cold
+----------------------------------
+
+With the drawn blocks extracted, the macro benches' operating point at
+slow_cold failed gmin and source stepping. ngspice fell back to a transient
+operating point that ended with R1 at 1 mV and VREF at 0.75 V, so the runs
+started from a core that was not running and did not finish in 20 minutes.
+The cause was the node-set hint. It held the bipolar stack nodes at their
+typical values (b3 and a2 at 1.34 V), while at slow_cold they sit at 1.51 V.
+The hint now names only PB, VREF, M1's gate and the start-up sense node, and
+the operating point converges in the first gmin stepping at tt, slow_cold
+and fast_hot, and at ss with 3.6 V and -40 C and ff with 3.0 V and 85 C
+(operating points of the macro deck alone). The core benches never failed
+there and keep their hint.
+
+The macro's transients were slow as well. With the extracted arrays the
+sparse solver took 870 s for the macro bench at slow_cold, and about 1000 s
+for the codes bench at tt in the last clean-clone run. On the macro deck at
+slow_cold KLU gave the same figures in 48 s. KLU's own operating point
+stopped on a singular matrix at the first iteration, and failed at slow_cold
+in the codes bench and at tt in the idle bench. The long transients (macro,
+codes, ripple, dips, startup and low_state) now use KLU with 1 Tohm from every
+node to ground, which moves VREF by 0.03 mV, and the idle bench keeps the
+sparse solver.
+
+Headroom of A2
+--------------
+
+The first cut's A2 ran its cascodes from ``nbias``, which put the folding
+nodes at 0.58 V at fast_hot and left MCR 30 mV above vdsat. The cascodes now
+take their gate from a diode of their own (node ``nc``), the input pair is
+160u/2u in weak inversion and the mirror 20u/20u. In the core, every
+saturated device has at least 141 mV above vdsat at the three corners (MSL
+and MSR at slow_cold, from the ``op`` deck with device probes). At the edge
+of the block bench's output range, 0.25 V at fast_hot, the driver MO drops
+below vdsat and the gain falls to 120 dB; in the core M1's gate stays above
+0.35 V.

@@ -181,7 +181,8 @@ were reviewed against the specification in the same way, by hand.
      - Discharge the sense node from a bias that does not need the core,
        and add a supply-dip case.
      - The ``startup`` bench starts at every corner, with and without load.
-       Re-arming after a dip is open and listed as startup_rearm.
+       The ``dips`` bench recovers from dips to 2 V, 1 V and 0 V, and the
+       sink no longer needs the core (CC3).
    * - CR4
      - A fixed pull-down current in A1's output would make it class A,
        against the specification's push-pull output.
@@ -305,11 +306,13 @@ within 10 % and the offset gains within 0.02.
      - A second DC solution with the core at a few per cent of its current,
        in which the start-up's sense node is high, so the kick does not fire.
      - blocks
-     - A detector threshold that does not scale with the core's current.
-       Not built: operating points from a hint on that state, over corners,
-       supplies and temperatures, and every supply dip ended in the running
-       state.
-     - Open, listed as startup_low_state; ``dips`` row.
+     - A detector threshold that does not scale with the core's current:
+       the sink is a stack of long NMOS with their gates at ``vdd`` (0.31 to
+       0.92 uA), and MS sources one mirror unit.
+     - Fixed. The ``low_state`` bench lets the core go from that state; VREF
+       is back in the window within 53 us at every corner (row
+       low_state_recovery), where the old sink never recovered at
+       slow_cold. ``dips`` row.
    * - CC4
      - V* follows VBE with -0.81, so a chuck 1 K off moves V* by about
        1 mV and the trimmed box by about 0.3 mV.

@@ -15,7 +15,7 @@ xa2 a1 x m1g pbias nbias vdd vss opamp_a2
 
 * Mirror, sinks, follower M1 and start-up
 xbias pb pc a2 b3 y vref m1g pbias nbias vdd vss bias_mirror
-xstart pb pc a2 sense nbias vdd vss startup
+xstart pb pc a2 sense vdd vss startup
 
 * Estimated wire loads, 2 fF per 10 um of route
 cw_a1 a1 vss 20f
