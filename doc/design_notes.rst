@@ -318,3 +318,31 @@ and MSR at slow_cold, from the ``op`` deck with device probes). At the edge
 of the block bench's output range, 0.25 V at fast_hot, the driver MO drops
 below vdsat and the gain falls to 120 dB; in the core M1's gate stays above
 0.35 V.
+
+Releasing PB from the test pin
+------------------------------
+
+With the re-centred core, the ``codes`` bench read a VREF move of 1.35 mV at
+fast_hot, against 1 mV. It came from the PB path when it was deselected: MGR2
+pulled the gate down at once, and the 120 to 500 nA that had flowed into PB
+stopped within 20 ns. PB stepped by about 2 mV, and VREF rose by 1.3 mV for
+about 0.5 us, which is about 7 mV of VREF per uA stepped on PB. The release
+now takes two steps. An NMOS diode (MGF2) lifts the gate to one VGS below
+``vdd`` within 56 ns, which is above PB, so the pin can no longer draw from
+PB, and a long PMOS (MGL2, about 0.5 uA) takes it the rest of the way at
+about 0.2 V/us, so the current fades out. A logic race in the PB precharge
+was found at the same time: on release ``rb2`` rose before ``d2`` fell and
+pulsed the pin by up to 70 mV, and MQE2 now cuts the pull-down one stage
+earlier. The move is 0.71 mV at fast_hot (runs of the macro benches with the
+new mux). These changes came with the complementary gates, which did not
+change the figure by themselves (1.351 mV).
+
+The soft release works while PB is still being charged through the gate, as
+in the bench's 25 us reading. When PB has been selected for longer, its
+current is smaller but the later part of the release is abrupt again, and
+VREF still moves by 3.4 mV after 50 us and by 1.7 mV after 190 us at
+fast_hot, as with the single-device mux (runs of the codes deck with the
+deselect moved). No row covers this case, and it is listed open
+(``pb_release_kick``). A fix would hold the next path's pin discharge until
+PB's gate is fully open, at the cost of VREF reading time, or make VREF less
+sensitive to a step on PB.

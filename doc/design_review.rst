@@ -264,9 +264,13 @@ repaired in the corners, mismatch and drawn-core work.
      - The mux passes each node through one device where the specification
        names transmission gates.
      - misses the specification's mux
-     - Complementary gates with the same slow turn-on.
-     - Not built; listed open (transmission_gates). Rows testpin and
-       codes_vref_hold cover the present gates.
+     - Complementary gates with the same slow turn-on. The added device is
+       small (a PMOS of 4u/0.5u at VREF, 1u/0.5u elsewhere, an NMOS of
+       1u/0.5u at PB) and its gate ramps in step with its partner's, from a
+       mirror and a capacitor of its own.
+     - Fixed. Block bench: Ron 0.05 to 0.10 kohm at VREF, open-gate leakage
+       0.40 nA at most at 85 C, node currents 0.63 uA at most over the
+       corners and crossings. Rows testpin and codes_vref_hold.
 
 Review of the changed plan
 --------------------------
@@ -334,7 +338,7 @@ within 10 % and the offset gains within 0.02.
      - C6 keeps single-device mux gates, against the specification.
      - misses the specification's mux
      - Complementary gates (RV6).
-     - As RV6.
+     - Fixed, as RV6.
    * - CC8
      - Stack B's larger capacitance could hold ``b2`` low after a kick while
        ``a2`` rises, above 1.5 V of VCE on Q5 at slow_cold.

@@ -101,11 +101,12 @@ rising `tck` with `tld` high. `trst_n` low opens every gate.
 | 100 | R1 top (b3) | 400 us |
 | 101 | R1 bottom (b2) | 400 us |
 
-Every gate opens within 20 ns and closes slowly, so two nodes are never
-joined. For VREF, VBE, b3 and b2 the pin is first pulled to `vss`, and for PB
-it is held at `vdd`; the gate then follows its node from there, so a1, PB, b3
-and b2 never give or take more than about 1 uA and VREF holds while they are
-read. A VREF select charges the pin at about 7 uA and moves `vref` by up to
+Each path is a complementary transmission gate. Every gate opens within
+60 ns (17 to 56 ns over the corners and crossings of the block bench) and
+closes slowly, so two nodes are never joined. For VREF, VBE, b3 and b2 the pin
+is first pulled to `vss`, and for PB it is held at `vdd`; both devices of the
+gate then follow their node from there, so a1, PB, b3 and b2 never give or
+take more than about 1 uA and VREF holds while they are read. A VREF select charges the pin at about 7 uA and moves `vref` by up to
 20 mV for about 15 us. The settling times come from the `test_mux` block
 bench (`make block-test_mux`) and the dip of `vref` from the `macro` bench.
 
