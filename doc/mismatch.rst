@@ -24,7 +24,7 @@ by the production procedure (VREF and VBE read through the test pin at
      - Value
      - Target
    * - VREF sigma before trim (300 samples)
-     - 8.18 mV, 0.666 %
+     - 8.48 mV, 0.690 %
      - 0.75 % (specification 1.5 %)
    * - A1 input offset sigma (0 samples)
      - not run
