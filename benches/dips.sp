@@ -24,6 +24,11 @@ rsel4 sel4 0 1k
 .include $ROOT/benches/macro_setup.spice
 .include $ROOT/benches/klu.spice
 
+* Tighten the truncation error. With the default trtol the run stopped with a
+* too small timestep at an npn13G2 of the extracted array, on the return from
+* the last dip at slow_cold with 3.6 V.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xdut.b3) v(xdut.b2) v(xdut.xcore.sense) v(xdut.pb) v(xdut.xcore.pc) v(xdut.xcore.nbias)

@@ -281,6 +281,13 @@ The step is now limited to 0.1 us. Both corners then ran through every dip
 and came back to within 0.001 mV of VREF before the dip (runs of the bench's
 deck by hand, with the extracted array).
 
+``make crossings`` ran the bench at ss with 3.6 V and -40 C, and there it
+stopped once more with a too small timestep at the same device, on the return
+from the last dip, 1.25 ms into the run. The sparse solver and a truncation
+error tolerance of 1 (``trtol``, 7 by default) both ran through and recovered
+from every dip, while a step of 0.05 us did not. The bench now sets
+``trtol=1``, and the case is kept as the project row ``dip_recovery_3v6``.
+
 Macro operating point at slow_cold
 ----------------------------------
 
