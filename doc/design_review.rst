@@ -344,7 +344,9 @@ within 10 % and the offset gains within 0.02.
        ``a2`` rises, above 1.5 V of VCE on Q5 at slow_cold.
      - note
      - Check the start-up peak at slow_cold and 3.6 V.
-     - Row vce_startup; ``make crossings``.
+     - Row vce_startup. The ``startup`` bench at slow_cold with 3.6 V gave
+       1.014 V, and 1.059 V with the largest load (``signoff sim
+       signoff/jabtrim.toml startup --corner slow_cold --at vdd=3.6``).
 
 The reviewer also checked and found sound the headroom of A1's inputs
 (1.180 to 1.520 V) and of the PMOS legs at 3.0 V, VCE in steady state (0.72 to

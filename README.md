@@ -34,45 +34,50 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 ## Results
 
 Figures of `signoff run signoff/jabtrim.toml` as `.ci/run` runs it on a clean
-clone, worst over the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C)
-and fast_hot (ff, 3.6 V, 85 C). The bipolar array, the resistor array and A1
-are simulated from their extracted layouts (capacitance only) in every core
-and macro bench; the trim ladder, A2, the bias mirror, the start-up cell,
-the test mux and the level shifters from their schematics. Rows not met are
-listed in `signoff/pending`.
+clone (the clean-clone run of 25 December 2026, 16 minutes), worst over the
+corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
+3.6 V, 85 C). The bipolar array, the resistor array and A1 are simulated from
+their extracted layouts (capacitance only) in every core and macro bench; the
+trim ladder, A2, the bias mirror, the start-up cell, the test mux and the
+level shifters from their schematics. Rows not met are listed in
+`signoff/pending`.
 
 | row | figure | limit | result, worst corner | view | status |
 |---|---|---|---|---|---|
-| function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2269 V | extracted core | met |
-| function | the same at every corner | 1.19375 to 1.30625 V | 1.2206 (fast_hot), 1.2269 V (tt); the slow_cold run did not finish | extracted core | open |
-| tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 9.71 ppm/C (fast_hot) | extracted core | met |
-| tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | met on every sample (17.6 ppm/C worst of samples 1 to 24) | extracted core | met |
+| function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2270 V | extracted core | met |
+| function | the same at every corner | 1.19375 to 1.30625 V | 1.2206 (fast_hot) to 1.2308 V (slow_cold) | extracted core | met |
+| tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 9.63 ppm/C (fast_hot) | extracted core | met |
+| tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | 23.98 ppm/C (sample 29) | extracted core | met |
 | weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.957 (fast_hot) | extracted core | met |
-| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.823 (tt) | extracted core | met |
+| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.822 (slow_cold) | extracted core | met |
 | offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.993 (slow_cold) | extracted core | met |
-| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.666 % over 300 samples (`make mismatch`) | extracted core | met |
+| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.607 % over 30 samples; 0.690 % over 300 (`make mismatch`) | extracted core | met |
 | trim_range | reach of the trim at 27 C | at least 4.5 % | 4.648 % (slow_cold) | extracted core | met |
-| pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 64.2 deg (fast_hot) | extracted core | met |
-| pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 59.9 deg (fast_hot) | extracted core | met |
-| idd | current from both supplies, tt | at most 120 uA | 91.4 uA | extracted core | met |
+| pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 63.9 deg (fast_hot) | extracted core | met |
+| pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 70.0 deg (fast_hot) | extracted core | met |
+| idd | current from both supplies, tt | at most 120 uA | 91.0 uA | extracted core | met |
 | startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | extracted core | met |
-| vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 0.854 V (slow_cold) | extracted core | met |
-| psrr | supply rejection at 10 kHz | at least 50 dB | 74.7 dB (fast_hot) | extracted core | met |
-| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.039 mV (fast_hot); the slow_cold run did not finish | extracted core | open |
-| ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.127 mV (fast_hot); tt and slow_cold did not finish in 20 minutes | extracted core | open |
-| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 1.158 mV (fast_hot) | extracted core | missed |
-| dip_recovery | VREF after supply dips | at most 1 mV | 0 mV (tt); the power-up of the bench stopped at slow_cold and fast_hot | extracted core | open |
+| vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 0.994 V (slow_cold) | extracted core | met |
+| psrr | supply rejection at 10 kHz | at least 50 dB | 74.9 dB (tt) | extracted core | met |
+| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.032 mV (fast_hot) | extracted core | met |
+| ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.24 mV (fast_hot) | extracted core | met |
+| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.71 mV (fast_hot) | extracted core | met |
+| dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (fast_hot) | extracted core | met |
+| dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
+| low_state_recovery | VREF back in the window after the core is let go from its low-current state | at most 500 us | 53.2 us (slow_cold) | extracted core | met |
 | model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
-The stretch rows are met as well: 9.71 ppm/C against 25 ppm/C, and 74.7 dB
+The stretch rows are met as well: 9.63 ppm/C against 25 ppm/C, and 74.9 dB
 against 65 dB. The loaded rows and testreg are run by the same command; their
 figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
-figures above were read from the runs of that command in a clean clone. The project's own rows
-(codes_vref_hold, dip_recovery, tc_mismatch and the loaded rows) are defined
-in `signoff/jabtrim.toml`. The drawn blocks have configurations of their own
+project's own rows (codes_vref_hold, dip_recovery, dip_recovery_3v6,
+low_state_recovery, tc_mismatch and the loaded rows) are defined in
+`signoff/jabtrim.toml`. The drawn blocks have configurations of their own
 (`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
 `signoff/opamp_a1.toml`): zero DRC errors, a layout match and one row each.
-The 300-sample record is in `doc/mismatch.rst`.
+The 300-sample record is in `doc/mismatch.rst` and the crossings of the
+ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and passives against
+transistors) are in `doc/crossings.rst`.
 
 ## Pins
 
