@@ -77,6 +77,7 @@ block-%: benches/blocks/%.sp netlist
 	@mkdir -p build/blocks/$*
 	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$*/
 	cd build/blocks/$* && ngspice -b ../../../$< | tee run.log
+	@! grep -n "Error" build/blocks/$*/run.log
 
 # Check double injection on a loop whose margin is known by hand
 loop-method:

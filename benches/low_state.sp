@@ -48,7 +48,12 @@ end
 let recover_us = 1000
 if core_r1_v > 0.06 and vref_end_v > 1.19375 and vref_end_v < 1.30625
   let low = v(vref) - 1.19375
+  let t_in = -1
   meas tran t_in when low=0 cross=last
+  if t_in < 0
+    echo "VREF never crossed into the window, no recovery time"
+    quit
+  end
   let recover_us = t_in * 1e6
 end
 echo "recover_us = $&recover_us"
