@@ -6,6 +6,9 @@ jabtrim offset gain
 vdd vdd 0 {vdd}
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 .include $ROOT/benches/core_setup.spice
+* KLU: its operating point takes 4 s where the sparse solver's gmin
+* stepping takes 40 s, and VREF moves by 0.02 mV (sample 1 of make mismatch)
+.include $ROOT/benches/klu.spice
 
 * Second resistor array and trim ladder, held at the core's node voltages
 xres2 nb3 nb3 ny ny nx nr4 0 resistor_array
@@ -27,8 +30,7 @@ if core_r1_v < 0.06
   quit
 end
 
-* K from the second copy
-op
+* K from the second copy, solved in the same operating point
 let r4 = (v(nvref) - v(nx)) / (-i(vref2))
 let r3 = (v(nx) - v(ny)) / i(vy2)
 let k = r4 / r3
