@@ -49,12 +49,28 @@ alter @v.xcore.vos1[dc]=1m
 op
 let gain1 = (v(vref) - $vref0) / 1m
 set gain1 = "$&gain1"
+let r1_step1 = v(b3) - v(b2)
+set r1_step1 = "$&r1_step1"
 alter @v.xcore.vos1[dc]=0
 
 * 1 mV at A2's input
 alter @v.xcore.vos2[dc]=1m
 op
 let gain2 = (v(vref) - $vref0) / 1m
+let r1_step2 = v(b3) - v(b2)
+
+* Each step must solve in the running state. An operating point that fell
+* back to a transient once gave A2's gain with the wrong sign (-3.03 in
+* place of +3.02, sample 1 with the sparse solver), and abs() below would
+* have hidden it. A1's gain to VREF is negative and A2's positive.
+if $r1_step1 < 0.06 or r1_step2 < 0.06
+  echo "core stopped in a gain step, R1 holds $r1_step1 and $&r1_step2 V"
+  quit
+end
+if $gain1 > 0 or gain2 < 0
+  echo "gain with the wrong sign: A1 $gain1, A2 $&gain2; the step solved in another state"
+  quit
+end
 let ratio1 = abs($gain1) / ($k + 1)
 let ratio2 = abs(gain2) / ($k + 1)
 echo "gain_a1 = $gain1"
