@@ -78,6 +78,7 @@ block-%: benches/blocks/%.sp netlist
 	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$*/
 	cd build/blocks/$* && ngspice -b ../../../$< | tee run.log
 	@! grep -n "Error" build/blocks/$*/run.log
+	@grep -q "^$*: pass$$" build/blocks/$*/run.log || { echo "block $*: no pass verdict"; exit 1; }
 
 # Check double injection on a loop whose margin is known by hand
 loop-method:

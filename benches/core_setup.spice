@@ -8,5 +8,9 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 
 * Start the solver in the running state, not the zero-current one
-.nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.67 v(xcore.a2)=1.34 v(b3)=1.34 v(xcore.x)=0.67 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
+* Hint only the mirror gate, VREF, M1's gate and the start-up sense node, as
+* the macro benches do. The bipolar stack nodes move by 0.35 V over the
+* corners, and a hint at their typical values made the macro's operating
+* point fail at slow_cold.
+.nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
 .option method=gear reltol=1e-4

@@ -9,6 +9,10 @@ xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 * KLU: its operating point takes 4 s where the sparse solver's gmin
 * stepping takes 40 s, and VREF moves by 0.02 mV (sample 1 of make mismatch)
 .include $ROOT/benches/klu.spice
+* KLU's operating point also needs the stack nodes hinted: with the common
+* hint alone it diverged at tt, slow_cold and fast_hot. These typical values
+* converge at every corner and crossing of this bench.
+.nodeset v(a1)=0.67 v(xcore.a2)=1.34 v(b3)=1.34 v(xcore.x)=0.67
 
 * Second resistor array and trim ladder, held at the core's node voltages
 xres2 nb3 nb3 ny ny nx nr4 0 resistor_array

@@ -247,11 +247,27 @@ It sinks 0.31 to 0.92 uA over the process corners, -40 to 85 C and 3.0 to
 3.6 V, whatever the core does. MS was widened to one mirror unit, so in the
 running state it sources I (3.6 uA or more) and the sense node sits high,
 while with the mirror nearly off it sources a few nA and the sink pulls the
-node low. The ``low_state`` bench holds the core in that state for the
-operating point and lets go at time zero: VREF is back in the function window
-after 5.5 us at tt, 53 us at slow_cold and 4.8 us at fast_hot. With the old
-sink the same case at slow_cold never recovered. The start-up now draws its
-sink current while released, 0.55 uA at slow_cold and 0.66 uA at fast_hot.
+node low. The ``low_state`` bench first held the core in that state by
+typing the observed node voltages into its initial conditions, and let go at
+time zero: VREF was back in the function window after 5.5 us at tt, 53 us at
+slow_cold and 4.8 us at fast_hot, and with the old sink the same case at
+slow_cold never recovered. The start-up now draws its sink current while
+released, 0.55 uA at slow_cold and 0.66 uA at fast_hot.
+
+A state typed in by hand tests only the one state that was seen. The bench
+now lets the circuit find its own: both supplies ramp up over 100 us while
+two switches hold PB and the start-up's sense node at ``vdd``, so the mirror
+carries no current and the kick stays off, and both are let go at 200 us.
+Before the release R1 reads below 1.3 uV at every corner. VREF is back in the
+function window 4.4 us after the release at tt, 82.6 us at slow_cold and
+4.2 us at fast_hot (``signoff sim signoff/jabtrim.toml low_state --corner
+tt,slow_cold,fast_hot --samples 0``, with the new bench). An operating point
+with the same two nodes held failed at fast_hot, with KLU and with the
+sparse solver, which is why the state is reached by a transient. With the
+old sink the held state would not recover either: with the mirror off
+``nbias`` is at 0 V, so neither MS nor the sink drives the sense node and it
+stays at ``vdd`` where the hold left it. That last point is read from the
+circuit, not run.
 
 Loop measurement
 ----------------
@@ -301,7 +317,14 @@ The hint now names only PB, VREF, M1's gate and the start-up sense node, and
 the operating point converges in the first gmin stepping at tt, slow_cold
 and fast_hot, and at ss with 3.6 V and -40 C and ff with 3.0 V and 85 C
 (operating points of the macro deck alone). The core benches never failed
-there and keep their hint.
+with the old hint, but two rules for one circuit invite the same slip again,
+so the core benches' hint now names the same four nodes. ``op``, ``loop1``,
+``loop2`` and ``psrr`` give the same figures with it at tt, slow_cold and
+fast_hot (pm_a1 63.9 degrees, pm_a2 70.0 degrees and PSRR 74.9 dB at their
+worst corners) and at the four crossings of the ranges. The ``offset`` bench,
+whose KLU operating point diverged at all three corners with the common hint
+alone, adds the stack nodes at their typical values; with them it converges
+at every corner and crossing.
 
 The macro's transients were slow as well. With the extracted arrays the
 sparse solver took 870 s for the macro bench at slow_cold, and about 1000 s
@@ -353,3 +376,23 @@ deselect moved). No row covers this case, and it is listed open
 (``pb_release_kick``). A fix would hold the next path's pin discharge until
 PB's gate is fully open, at the cost of VREF reading time, or make VREF less
 sensitive to a step on PB.
+
+Offset bench solver
+-------------------
+
+With the sparse solver the ``offset`` bench took about two minutes a sample,
+because each of its four operating points went through gmin stepping, and
+300 samples would have taken over three hours on three cores. In sample 1 of
+the first 300-sample run, the operating point with 1 mV at A2's input failed
+gmin and source stepping and fell back to a transient operating point that
+gave A2's gain to VREF as -3.03 where every other sample gives +3.01 to
++3.02. The row takes the gain's magnitude, so the wrong state passed
+unseen. The bench now solves with KLU (4 s in place of 40 s for one
+operating point; VREF moves by 0.02 mV), reads K from the first operating
+point in place of solving the same circuit twice, and stops without a figure
+when a gain step leaves R1 below 60 mV or gives A1's gain a positive or A2's
+a negative sign. The 300-sample record was run with KLU but before these
+checks were added; its logs, read afterwards, show every sample with R1 above
+60 mV and the expected signs, and none fell back to a transient operating
+point.
+

@@ -39,6 +39,7 @@ let vin_half = vddd_v / 2
 let vout_half = vdd_v / 2
 let vout_hi = 0.9 * vdd_v
 let vout_lo = 0.1 * vdd_v
+let absent_hi = vdd_v - 0.3
 
 * vddd absent
 meas tran out_ramp_max max v(out) from=0 to=1.1m
@@ -74,5 +75,33 @@ echo "idd_static_na = $&idd_static_na"
 echo "iddd_static_na = $&iddd_static_na"
 echo "out_vddd_absent_v = $&out_vddd_absent_v"
 echo "out_b_vddd_absent_v = $&out_b_vddd_absent_v"
+
+* Verdict on the block's targets at this corner
+let misses = 0
+if settle_ns > 1000
+  echo "miss: settle_ns = $&settle_ns, at most 1000 (settles within 1 us, jabtrim architecture, Blocks)"
+  let misses = misses + 1
+end
+if out_vddd_absent_v > 0.3
+  echo "miss: out_vddd_absent_v = $&out_vddd_absent_v, at most 0.3 (out held low with vddd absent)"
+  let misses = misses + 1
+end
+if out_b_vddd_absent_v < absent_hi
+  echo "miss: out_b_vddd_absent_v = $&out_b_vddd_absent_v, at least vdd - 0.3 (out_b held high with vddd absent)"
+  let misses = misses + 1
+end
+if idd_static_na > 10
+  echo "miss: idd_static_na = $&idd_static_na, at most 10 (no static vdd current)"
+  let misses = misses + 1
+end
+if iddd_static_na > 10
+  echo "miss: iddd_static_na = $&iddd_static_na, at most 10 (no static vddd current)"
+  let misses = misses + 1
+end
+if misses = 0
+  echo "level_shifter: pass"
+else
+  echo "level_shifter: FAIL, $&misses figures missed"
+end
 .endc
 .end

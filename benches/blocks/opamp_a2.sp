@@ -126,9 +126,9 @@ let range_gain_db = $range_gain_db
 let range_offset_mv = $range_offset_mv
 let ok = ok & (range_gain_db ge 80) & (range_offset_mv lt 0.3)
 if ok
-  echo "result = pass"
+  echo "opamp_a2: pass"
 else
-  echo "result = fail"
+  echo "opamp_a2: FAIL"
 end
 .endc
 .end

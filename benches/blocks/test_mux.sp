@@ -279,5 +279,49 @@ let node_leak_na = 1e9 * node_leak
 echo "leak_na = $&leak_na"
 echo "idle_ua = $&idle_ua"
 echo "node_leak_na = $&node_leak_na"
+
+* Verdict on the block's targets at this corner
+let misses = 0
+if ron_vref_kohm > 4
+  echo "miss: ron_vref_kohm = $&ron_vref_kohm, at most 4 (Ron at VREF, jabtrim architecture, Blocks)"
+  let misses = misses + 1
+end
+if vref_peak_ua > 15
+  echo "miss: vref_peak_ua = $&vref_peak_ua, at most 15 (pin current from VREF, jabtrim architecture, Blocks)"
+  let misses = misses + 1
+end
+if node_peak_ua > 1
+  echo "miss: node_peak_ua = $&node_peak_ua, at most 1 (a1 and b3 given or taken, RV6)"
+  let misses = misses + 1
+end
+if pb_peak_ua > 1
+  echo "miss: pb_peak_ua = $&pb_peak_ua, at most 1 (PB given or taken, RV6)"
+  let misses = misses + 1
+end
+if b2_peak_ua > 1
+  echo "miss: b2_peak_ua = $&b2_peak_ua, at most 1 (b2 given or taken, RV6)"
+  let misses = misses + 1
+end
+if open_ns > 60
+  echo "miss: open_ns = $&open_ns, at most 60 (every gate open before another closes)"
+  let misses = misses + 1
+end
+if testpin_err_mv > 1
+  echo "miss: testpin_err_mv = $&testpin_err_mv, at most 1 (testpin row)"
+  let misses = misses + 1
+end
+if leak_na > 1
+  echo "miss: leak_na = $&leak_na, at most 1 (pin leakage, here at 27 C only)"
+  let misses = misses + 1
+end
+if node_leak_na > 1
+  echo "miss: node_leak_na = $&node_leak_na, at most 1 (node leakage, here at 27 C only)"
+  let misses = misses + 1
+end
+if misses = 0
+  echo "test_mux: pass"
+else
+  echo "test_mux: FAIL, $&misses figures missed"
+end
 .endc
 .end
