@@ -85,7 +85,7 @@ loop-method:
 	@mkdir -p build/checks
 	cd build/checks && ngspice -b ../../benches/checks/loop_method.sp | tee loop_method.log | grep "pm_.*deg"
 
-# Record 300 mismatch samples of op, offset and trim at tt (outside CI, about an hour)
+# Record 300 mismatch samples of op, offset and trim at tt (outside CI, about 90 minutes on 8 cores)
 mismatch: netlist rtl layout extracted
 	@mkdir -p build/mismatch
 	for bench in op offset trim; do \

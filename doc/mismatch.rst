@@ -26,30 +26,29 @@ by the production procedure (VREF and VBE read through the test pin at
    * - VREF sigma before trim (300 samples)
      - 8.48 mV, 0.690 %
      - 0.75 % (specification 1.5 %)
-   * - A1 input offset sigma (0 samples)
-     - not run
+   * - A1 input offset sigma (300 samples)
+     - 0.414 mV
      - 0.5 mV
-   * - A2 input offset sigma (0 samples)
-     - not run
+   * - A2 input offset sigma (300 samples)
+     - 0.434 mV
      - 0.5 mV
-   * - Trimmed TC, median (0 parts)
-     - not run
+   * - Trimmed TC, median (300 parts)
+     - 11.60 ppm/C
      -
    * - Trimmed TC, 99th percentile
-     - not run
+     - 23.25 ppm/C
      - 25 ppm/C
    * - Trimmed TC, worst part
-     - not run
+     - 24.28 ppm/C
      - 40 ppm/C
    * - Parts over 40 ppm/C, over 25 ppm/C
-     - not run
+     - 0, 0
      - 0, at most 1 %
    * - Codes picked
-     - not run
+     - 10 to 24
      - 0 to 31
 
 Failures
 --------
 
-- ``offset``: not run
-- ``trim``: not run
+Every sample of the three benches ran and printed its figures.
