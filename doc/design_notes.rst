@@ -261,7 +261,11 @@ carries no current and the kick stays off, and both are let go at 200 us.
 Before the release R1 reads below 1.3 uV at every corner. VREF is back in the
 function window 4.4 us after the release at tt, 82.6 us at slow_cold and
 4.2 us at fast_hot (``signoff sim signoff/jabtrim.toml low_state --corner
-tt,slow_cold,fast_hot --samples 0``, with the new bench). An operating point
+tt,slow_cold,fast_hot --samples 0``, with the new bench). At the crossings
+of the ranges it reads 3.7 us at ss with 3.6 V and -40 C, 5.0 us at ff with
+3.0 V and 85 C, 109 us with passives fast against slow transistors and 5.0 us
+the other way round (the same bench with ``--at vdd=...`` and the corners of
+``benches/crossings.toml``). An operating point
 with the same two nodes held failed at fast_hot, with KLU and with the
 sparse solver, which is why the state is reached by a transient. With the
 old sink the held state would not recover either: with the mirror off
@@ -367,15 +371,35 @@ earlier. The move is 0.71 mV at fast_hot (runs of the macro benches with the
 new mux). These changes came with the complementary gates, which did not
 change the figure by themselves (1.351 mV).
 
-The soft release works while PB is still being charged through the gate, as
-in the bench's 25 us reading. When PB has been selected for longer, its
-current is smaller but the later part of the release is abrupt again, and
-VREF still moves by 3.4 mV after 50 us and by 1.7 mV after 190 us at
-fast_hot, as with the single-device mux (runs of the codes deck with the
-deselect moved). No row covers this case, and it is listed open
-(``pb_release_kick``). A fix would hold the next path's pin discharge until
-PB's gate is fully open, at the cost of VREF reading time, or make VREF less
-sensitive to a step on PB.
+The soft release works only while the gate is already near one VGS below
+``vdd``, as in the bench's 25 us reading, where the follower MSW2 still
+pushes 164 nA into PB and MGL2 fades it over about 0.5 us. Later in the ramp
+the follower pushes more (493 nA after 50 us at fast_hot), and MGF2's fast
+lift cuts it to 2 nA within 0.1 us. Once the pin has settled, the tester's
+10 Mohm draws about 0.23 uA from PB through MSW2 and MSC2, and both gates
+open within 0.1 us, so MGL2's slow part never acts. Every case fits about
+7 mV of VREF per uA stepped on PB. The ``pb_release`` bench keeps the case:
+it holds PB for 80 us, in the middle of the ramp, and for 190 us, with the
+pin settled, and the project row ``pb_release_hold`` reads the larger VREF
+move against 1 mV. It reads 4.1 mV at fast_hot (1.7 mV after 190 us),
+1.8 mV at tt and 0.75 mV at slow_cold (``signoff sim signoff/jabtrim.toml
+pb_release --corner tt,slow_cold,fast_hot --samples 0``), and is listed
+unmet in ``signoff/pending``.
+
+Attempt 1 of 3 added a wide PMOS from PB to the pin on its own copy of the
+gate ramp, which keeps conducting after the release and fades over a few
+microseconds, with a mirror that takes over the settled load current, and
+held the other paths' pull-downs for about 6.5 us so that they could not
+discharge the pin meanwhile. It met 0.87 mV at fast_hot and left the block
+bench passing, but the hold delays a VREF reading that follows PB, so the
+``testpin`` row read 2.26 mV at tt and 297 mV at slow_cold, where the hold
+grows longer. A hold half as long still missed at slow_cold (6.6 mV) and
+left the hold's loop without a defined operating point at fast_hot. The
+change was not kept. A fix must carry PB's current through the release
+without passing it through the pin, or make the hold short at slow_cold and
+long at fast_hot. Re-selecting PB within about 10 us of its release is a
+hazard of the present path as well: its gate is then still below ``vdd``, so
+MSW2 conducts from the precharged pin into PB.
 
 Offset bench solver
 -------------------

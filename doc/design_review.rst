@@ -313,10 +313,12 @@ within 10 % and the offset gains within 0.02.
      - A detector threshold that does not scale with the core's current:
        the sink is a stack of long NMOS with their gates at ``vdd`` (0.31 to
        0.92 uA), and MS sources one mirror unit.
-     - Fixed. The ``low_state`` bench lets the core go from that state; VREF
-       is back in the window within 53 us at every corner (row
-       low_state_recovery), where the old sink never recovered at
-       slow_cold. ``dips`` row.
+     - Fixed. The ``low_state`` bench let the core go from that state,
+       typed in, and VREF was back in the window within 53 us at every
+       corner, where the old sink never recovered at slow_cold. The bench
+       now holds the mirror off through power-up and lets go; VREF is back
+       within 82.6 us at every corner and 109 us at the crossings (row
+       low_state_recovery). ``dips`` row.
    * - CC4
      - V* follows VBE with -0.81, so a chuck 1 K off moves V* by about
        1 mV and the trimmed box by about 0.3 mV.

@@ -49,8 +49,8 @@ level shifters from their schematics. Rows not met are listed in
 | tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 9.63 ppm/C (fast_hot) | extracted core | met |
 | tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | 23.98 ppm/C (sample 29) | extracted core | met |
 | weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.957 (fast_hot) | extracted core | met |
-| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.822 (slow_cold) | extracted core | met |
-| offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.993 (slow_cold) | extracted core | met |
+| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.823 (slow_cold) | extracted core | met |
+| offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.993 (tt) | extracted core | met |
 | vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.607 % over 30 samples; 0.690 % over 300 (`make mismatch`) | extracted core | met |
 | trim_range | reach of the trim at 27 C | at least 4.5 % | 4.648 % (slow_cold) | extracted core | met |
 | pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 63.9 deg (fast_hot) | extracted core | met |
@@ -64,18 +64,21 @@ level shifters from their schematics. Rows not met are listed in
 | codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.71 mV (fast_hot) | extracted core | met |
 | dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (fast_hot) | extracted core | met |
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
-| low_state_recovery | VREF back in the window after the core is let go from its low-current state | at most 500 us | 53.2 us (slow_cold) | extracted core | met |
+| low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 82.6 us (slow_cold) | extracted core | met |
+| pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 190 us | at most 1 mV | 4.11 mV (fast_hot) | extracted core | missed, pending |
 | model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
 The stretch rows are met as well: 9.63 ppm/C against 25 ppm/C, and 74.9 dB
 against 65 dB. The loaded rows and testreg are run by the same command; their
 figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
 project's own rows (codes_vref_hold, dip_recovery, dip_recovery_3v6,
-low_state_recovery, tc_mismatch and the loaded rows) are defined in
+low_state_recovery, pb_release_hold, tc_mismatch and the loaded rows) are defined in
 `signoff/jabtrim.toml`. The drawn blocks have configurations of their own
 (`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
 `signoff/opamp_a1.toml`): zero DRC errors, a layout match and one row each.
-The 300-sample record is in `doc/mismatch.rst` and the crossings of the
+The 300-sample record of `make mismatch` (VREF sigma 0.690 %, offset sigma
+0.414 mV for A1 and 0.434 mV for A2, trimmed TC median 11.6, 99th percentile
+23.3 and worst 24.3 ppm/C) is in `doc/mismatch.rst` and the crossings of the
 ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and passives against
 transistors) are in `doc/crossings.rst`.
 
