@@ -378,7 +378,8 @@ the follower pushes more (493 nA after 50 us at fast_hot), and MGF2's fast
 lift cuts it to 2 nA within 0.1 us. Once the pin has settled, the tester's
 10 Mohm draws about 0.23 uA from PB through MSW2 and MSC2, and both gates
 open within 0.1 us, so MGL2's slow part never acts. Every case fits about
-7 mV of VREF per uA stepped on PB. The ``pb_release`` bench keeps the case:
+7 mV of VREF per uA stepped on PB (scratch runs of the codes deck with the
+deselect moved). The ``pb_release`` bench keeps the case:
 it holds PB for 80 us, in the middle of the ramp, and for 190 us, with the
 pin settled, and the project row ``pb_release_hold`` reads the larger VREF
 move against 1 mV. It reads 4.1 mV at fast_hot (1.7 mV after 190 us),
@@ -390,7 +391,8 @@ Attempt 1 of 3 added a wide PMOS from PB to the pin on its own copy of the
 gate ramp, which keeps conducting after the release and fades over a few
 microseconds, with a mirror that takes over the settled load current, and
 held the other paths' pull-downs for about 6.5 us so that they could not
-discharge the pin meanwhile. It met 0.87 mV at fast_hot and left the block
+discharge the pin meanwhile. In scratch runs of the same cases it met
+0.87 mV at fast_hot and left the block
 bench passing, but the hold delays a VREF reading that follows PB, so the
 ``testpin`` row read 2.26 mV at tt and 297 mV at slow_cold, where the hold
 grows longer. A hold half as long still missed at slow_cold (6.6 mV) and
@@ -409,8 +411,8 @@ because each of its four operating points went through gmin stepping, and
 300 samples would have taken over three hours on three cores. In sample 1 of
 the first 300-sample run, the operating point with 1 mV at A2's input failed
 gmin and source stepping and fell back to a transient operating point that
-gave A2's gain to VREF as -3.03 where every other sample gives +3.01 to
-+3.02. The row takes the gain's magnitude, so the wrong state passed
+gave A2's gain to VREF as -3.03, where samples 2 to 4 of the same run gave
++3.01. The row takes the gain's magnitude, so the wrong state passed
 unseen. The bench now solves with KLU (4 s in place of 40 s for one
 operating point; VREF moves by 0.02 mV), reads K from the first operating
 point in place of solving the same circuit twice, and stops without a figure
