@@ -379,13 +379,18 @@ lift cuts it to 2 nA within 0.1 us. Once the pin has settled, the tester's
 10 Mohm draws about 0.23 uA from PB through MSW2 and MSC2, and both gates
 open within 0.1 us, so MGL2's slow part never acts. Every case fits about
 7 mV of VREF per uA stepped on PB (scratch runs of the codes deck with the
-deselect moved). The ``pb_release`` bench keeps the case:
-it holds PB for 80 us, in the middle of the ramp, and for 190 us, with the
-pin settled, and the project row ``pb_release_hold`` reads the larger VREF
-move against 1 mV. It reads 4.1 mV at fast_hot (1.7 mV after 190 us),
-1.8 mV at tt and 0.75 mV at slow_cold (``signoff sim signoff/jabtrim.toml
-pb_release --corner tt,slow_cold,fast_hot --samples 0``), and is listed
-unmet in ``signoff/pending``.
+deselect moved). The ``codes`` bench keeps the case: after its sequence it
+holds PB on the pin for 80 us, while the pin still falls toward PB, and then
+for 500 us, and the project row ``pb_release_hold`` reads the larger VREF
+move against 1 mV. The bench first checks that PB is on the pin before each
+release and has settled within 10 mV before the second. A first version held
+PB for 190 us, but at slow_cold the pin was then still 0.54 V above PB: it
+falls to PB through the tester's 10 Mohm and 50 pF, which takes over 300 us
+from 3.0 V, so that case read 0.75 mV without testing a settled pin. With
+500 us the row reads 4.11 mV at fast_hot, 1.79 mV at tt and 1.65 mV at
+slow_cold, and 1.65 to 1.68 mV after the settled hold at every corner
+(``signoff sim signoff/jabtrim.toml codes --corner tt,slow_cold,fast_hot
+--samples 0``). It is listed unmet in ``signoff/pending``.
 
 Attempt 1 of 3 added a wide PMOS from PB to the pin on its own copy of the
 gate ramp, which keeps conducting after the release and fades over a few

@@ -34,12 +34,13 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 ## Results
 
 Figures of `signoff run signoff/jabtrim.toml` as `.ci/run` runs it on a clean
-clone (the clean-clone run of 25 December 2026 at the commit that added
-pb_release_hold, 15 minutes), worst over the corners tt (3.3 V, 27 C),
-slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The bipolar array, the resistor array and A1 are simulated from
-their extracted layouts (capacitance only) in every core and macro bench; the
-trim ladder, A2, the bias mirror, the start-up cell, the test mux and the
-level shifters from their schematics. Rows not met are listed in
+clone (the clean-clone run of 25 December 2026 at the review commit that
+moved pb_release_hold into the codes bench), worst over the corners tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C).
+The bipolar array, the resistor array and A1 are simulated from their
+extracted layouts (capacitance only) in every core and macro bench; the trim
+ladder, A2, the bias mirror, the start-up cell, the test mux and the level
+shifters from their schematics. Rows not met are listed in
 `signoff/pending`.
 
 | row | figure | limit | result, worst corner | view | status |
@@ -65,15 +66,15 @@ level shifters from their schematics. Rows not met are listed in
 | dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (fast_hot) | extracted core | met |
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 82.6 us (slow_cold) | extracted core | met |
-| pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 190 us | at most 1 mV | 4.105 mV (fast_hot) | extracted core | missed, pending |
+| pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 4.108 mV (fast_hot) | extracted core | missed, pending |
 | model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
 The stretch rows are met as well: 9.63 ppm/C against 25 ppm/C, and 74.9 dB
 against 65 dB. The loaded rows and testreg are run by the same command; their
 figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
 project's own rows (codes_vref_hold, dip_recovery, dip_recovery_3v6,
-low_state_recovery, pb_release_hold, tc_mismatch and the loaded rows) are defined in
-`signoff/jabtrim.toml`. The drawn blocks have configurations of their own
+low_state_recovery, pb_release_hold, tc_mismatch and the loaded rows) are
+defined in `signoff/jabtrim.toml`. The drawn blocks have configurations of their own
 (`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
 `signoff/opamp_a1.toml`): zero DRC errors, a layout match and one row each.
 The 300-sample record of `make mismatch` (VREF sigma 0.690 %, offset sigma
