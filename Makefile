@@ -53,7 +53,7 @@ build/benches/core_probe.spice: spice/bandgap_core.spice benches/core_probe.py
 	python3 benches/core_probe.py $@
 
 # Whole macro at the typical corner
-macro: netlist rtl
+macro: netlist rtl layout extracted
 	signoff sim signoff/jabtrim.toml macro --corner tt
 
 # Unit tests of the trim procedure and its readers

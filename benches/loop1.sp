@@ -8,28 +8,60 @@ vdd vdd 0 {vdd}
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 .include $ROOT/benches/core_setup.spice
 
+* Test mux with the tester on the pin; en2 selects PB further down
+xmux vref a1 pb b3 b2 atest en0 en1 en2 en3 en4 vdd 0 test_mux
+ren0 en0 0 1k
+ren1 en1 0 1k
+ren3 en3 0 1k
+ren4 en4 0 1k
+ven2 sel_pb 0 dc 0
+ren2 sel_pb en2 1k
+rtester atest 0 10meg
+ctester atest 0 50p
+
+* Bench temperature for the running-state check
+btemp temp_c 0 v=temper
+
 .control
 set num_threads=1
 
-* Check that the core runs before any figure is printed
+* Find the running state with the mux open
 op
-let core_r1_v = v(b3) - v(b2)
-echo "core_r1_v = $&core_r1_v"
-if core_r1_v < 0.06
-  echo "core is not running, R1 holds $&core_r1_v V"
-  quit
+let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+let r1_ratio = (v(b3) - v(b2)) / r1_ideal
+let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
+let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
+if off_state > 0
+  echo "mux open: R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V; power-up transient instead"
+  optran 0 0 0 100n 400u 0
+  op
+  let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+  let r1_ratio = (v(b3) - v(b2)) / r1_ideal
+  let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
+  let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
+  if off_state > 0
+    echo "core is not running with the mux open: R1 at $&r1_ratio of 2 delta-VBE"
+    quit
+  end
 end
+let core_r1_v = v(b3) - v(b2)
+let vdd_now = v(vdd)
+set vdd_value = "$&vdd_now"
+echo "core_r1_v = $&core_r1_v"
 
 * Break loop 1 at A1's output, loop 2 closed: voltage, then current injection
+* Margins of -1000 stand until each measure runs, so a lost crossing fails the row
 alter @v.xcore.vinj1[acmag]=1
 ac dec 40 10 100meg
 let tv = -v(xcore.pb_out) / v(pb)
+set voltage_plot = $curplot
 alter @v.xcore.vinj1[acmag]=0
 alter @i.xcore.iinj1[acmag]=1
 ac dec 40 10 100meg
+alter @i.xcore.iinj1[acmag]=0
 let iy = i(v.xcore.vinj1)
 let ti = iy / (1 - iy)
-let tv = ac1.tv
+let tv = {$voltage_plot}.tv
 
 * Combine the two after Middlebrook, and keep the voltage-only reading beside it
 let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -39,16 +71,90 @@ let tv_db = db(tv)
 let tv_ph = 180 / pi * cph(tv)
 let ph_ugf = -1000
 let tv_ph_ugf = -1000
+let db_180 = 1000
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac ph_ugf find loop_ph when loop_db=0 fall=1
+meas ac db_180 find loop_db when loop_ph=-180 fall=1
 meas ac gain_dc_db find loop_db at=10
 meas ac tv_ph_ugf find tv_ph when tv_db=0 fall=1
 let pm = 180 + ph_ugf
+let gm = -db_180
 let pm_voltage = 180 + tv_ph_ugf
 let ugf_mhz = ugf_hz / 1e6
 echo "loop_gain_db = $&gain_dc_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_voltage_only_deg = $&pm_voltage"
 echo "pm_deg = $&pm"
+echo "gain_margin_db = $&gm"
+
+* Step A1's input by 1 mV and read the overshoot at its inputs
+* The op-amps' bias filters settle over tens of microseconds, so the final
+* value is read 50 us after the step.
+alter @v.xcore.vos1[pulse] = [ 0 1m 5u 10n 10n 1 2 ]
+tran 20n 60u
+alter @v.xcore.vos1[pulse] = [ 0 0 5u 10n 10n 1 2 ]
+let diff_in = v(xcore.a2) - v(b3)
+let before = -1
+let peak = -1
+let after = -1
+meas tran before avg diff_in from=3u to=5u
+meas tran peak max diff_in from=5u to=60u
+meas tran after avg diff_in from=55u to=60u
+let moved = after - before
+if moved < 0.5m
+  echo "step did not reach A1's input: $&moved V"
+  quit
+end
+let overshoot = 100 * (peak - after) / moved
+echo "overshoot_pct = $&overshoot"
+
+* Put PB on the test pin and find the running state again
+alter ven2 dc = $vdd_value
+op
+let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+let r1_ratio = (v(b3) - v(b2)) / r1_ideal
+let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
+let pin_err = abs(v(atest) - v(pb))
+let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
+if off_state > 0
+  echo "PB on the pin: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB; power-up transient instead"
+  optran 0 0 0 100n 400u 0
+  op
+  let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+  let r1_ratio = (v(b3) - v(b2)) / r1_ideal
+  let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
+  let pin_err = abs(v(atest) - v(pb))
+  let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
+  if off_state > 0
+    echo "core is not running with PB on the pin: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB"
+    quit
+  end
+end
+let pin_v = v(atest)
+echo "pin_v = $&pin_v"
+
+* Break loop 1 again with the tester's load on PB
+alter @v.xcore.vinj1[acmag]=1
+ac dec 40 10 100meg
+let tv = -v(xcore.pb_out) / v(pb)
+set voltage_plot = $curplot
+alter @v.xcore.vinj1[acmag]=0
+alter @i.xcore.iinj1[acmag]=1
+ac dec 40 10 100meg
+let iy = i(v.xcore.vinj1)
+let ti = iy / (1 - iy)
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_ph = 180 / pi * cph(loop)
+let ph_ugf = -1000
+let db_180 = 1000
+meas ac ugf_pin_hz when loop_db=0 fall=1
+meas ac ph_ugf find loop_ph when loop_db=0 fall=1
+meas ac db_180 find loop_db when loop_ph=-180 fall=1
+let pm_pin = 180 + ph_ugf
+let gm_pin = -db_180
+echo "pm_pin_deg = $&pm_pin"
+echo "gain_margin_pin_db = $&gm_pin"
 .endc
 .end
