@@ -12,18 +12,22 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch crossings clean
 all: netlist rtl
 
-netlist: $(NETLISTS) build/benches/core_probe.spice
+netlist: $(NETLISTS) build/benches/core_probe.spice build/benches/sat_probe.spice
 
 rtl: build/rtl/test_register.vvp
 
 layout: $(LAYOUTS)
 
 # Extracted bipolar array for the core benches, self-heating off as in its schematic
-extracted: build/extracted/bipolar_array.sim.spice
+extracted: build/extracted/bipolar_array.sim.spice build/extracted/opamp_a1.spice
 
 build/extracted/bipolar_array.sim.spice: build/gds/bipolar_array.gds build/netlist/bipolar_array.spice layout/sim_netlist.py
 	signoff extract signoff/bipolar_array.toml bipolar_array
 	python3 layout/sim_netlist.py build/extracted/bipolar_array.spice $@
+
+# Extracted A1, whose device names the saturation probes use
+build/extracted/opamp_a1.spice: build/gds/opamp_a1.gds build/netlist/opamp_a1.spice
+	signoff extract signoff/opamp_a1.toml opamp_a1
 
 # Draw one block from its Magic script
 build/gds/%.gds: layout/%.tcl
@@ -51,6 +55,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # Core with probe sources for the offset and loop benches
 build/benches/core_probe.spice: spice/bandgap_core.spice benches/core_probe.py
 	python3 benches/core_probe.py $@
+
+# Saturation probes of the op bench, by schematic name or by extracted name
+build/benches/sat_probe.spice: benches/sat_probe.py spice/bandgap_core.spice benches/op.sp signoff/jabtrim.toml $(NETLISTS) build/extracted/opamp_a1.spice
+	python3 benches/sat_probe.py $@
 
 # Whole macro at the typical corner
 macro: netlist rtl

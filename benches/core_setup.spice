@@ -14,3 +14,6 @@ rt0 t0 0 1k
 * point fail at slow_cold.
 .nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}
 .option method=gear reltol=1e-4
+
+* Bench temperature in C on node tk
+btk tk 0 v=temper

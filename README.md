@@ -67,14 +67,18 @@ shifters from their schematics. Rows not met are listed in
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 82.6 us (slow_cold) | extracted core | met |
 | pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 4.108 mV (fast_hot) | extracted core | missed, pending |
+| sat_margin | smallest vds - vdsat of every MOS that must be saturated | at least 100 mV | 49.3 mV (fast_hot, MY of the bias mirror), op bench run alone | extracted core | missed, pending |
 | model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
 The stretch rows are met as well: 9.63 ppm/C against 25 ppm/C, and 74.9 dB
 against 65 dB. The loaded rows and testreg are run by the same command; their
 figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
 project's own rows (codes_vref_hold, dip_recovery, dip_recovery_3v6,
-low_state_recovery, pb_release_hold, tc_mismatch and the loaded rows) are
-defined in `signoff/jabtrim.toml`. The drawn blocks have configurations of their own
+low_state_recovery, pb_release_hold, sat_margin, tc_mismatch and the loaded rows) are
+defined in `signoff/jabtrim.toml`. For sat_margin the op bench prints one
+line per saturated device (`sat_margin xbias.MY: vds ..., vdsat ..., margin ...`)
+and the device that sets the figure, and `benches/sat_probe.py` names each
+device that is left out with its reason. The drawn blocks have configurations of their own
 (`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
 `signoff/opamp_a1.toml`): zero DRC errors, a layout match and one row each.
 The 300-sample record of `make mismatch` (VREF sigma 0.690 %, offset sigma
