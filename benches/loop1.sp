@@ -19,15 +19,16 @@ ren2 sel_pb en2 1k
 rtester atest 0 10meg
 ctester atest 0 50p
 
-* Bench temperature for the running-state check
-btemp temp_c 0 v=temper
+* Start the PB path closed and the pin at PB; the mux-open solve finds its state without these
+.nodeset v(atest)='vdd-1.2' v(xmux.g2)=0 v(xmux.gc2)={vdd}
+
 
 .control
 set num_threads=1
 
 * Find the running state with the mux open
 op
-let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
 let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
@@ -35,7 +36,7 @@ if off_state > 0
   echo "mux open: R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V; power-up transient instead"
   optran 0 0 0 100n 400u 0
   op
-  let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+  let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
   let r1_ratio = (v(b3) - v(b2)) / r1_ideal
   let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
   let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
@@ -111,7 +112,7 @@ echo "overshoot_pct = $&overshoot"
 * Put PB on the test pin and find the running state again
 alter ven2 dc = $vdd_value
 op
-let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
 let pin_err = abs(v(atest) - v(pb))
@@ -120,7 +121,7 @@ if off_state > 0
   echo "PB on the pin: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB; power-up transient instead"
   optran 0 0 0 100n 400u 0
   op
-  let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+  let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
   let r1_ratio = (v(b3) - v(b2)) / r1_ideal
   let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
   let pin_err = abs(v(atest) - v(pb))

@@ -12,15 +12,13 @@ xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 cload vref 0 1f
 iload vref 0 2u
 
-* Bench temperature for the running-state check
-btemp temp_c 0 v=temper
 
 .control
 set num_threads=1
 
 * Find the running state, from a power-up transient when the node-set misses it
 op
-let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
 let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
@@ -28,7 +26,7 @@ if off_state > 0
   echo "R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V; power-up transient instead"
   optran 0 0 0 100n 400u 0
   op
-  let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
+  let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
   let r1_ratio = (v(b3) - v(b2)) / r1_ideal
   let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
   let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
