@@ -105,11 +105,14 @@ set rows {
 # Join the inner nodes of a stack by a metal2 hop from one source to the next drain
 set hops {yk1 yk2 yk3 ck1 ck2 ck3 pk1 pk2 pk3 nk1 nk2 nk3 qk1 qk2 qk3}
 
-# Order the metal3 tracks above each row, bottom to top. F1 and F2, and the two inputs, never run
-# side by side. GP rests on vdd, so it never runs beside VSS, where coupling lets supply ripple in.
+# Order the metal3 tracks above each row, bottom to top. F1 and F2 never run side by side, and
+# neither input runs beside the other or beside F1 or F2. Above the input rows the order is mirrored
+# about TAIL with VSS outside each input, so both inputs carry the same capacitance. The second VSS
+# there is a shield and takes no stubs.
+# GP rests on vdd, so it never runs beside VSS, where coupling lets supply ripple in.
 set channels {
-    {inn tail inp f1 vss f2}
-    {inn tail inp f1 vss f2}
+    {f1 vss inp tail inn vss f2}
+    {f1 vss inp tail inn vss f2}
     {d1 nc s1 vss s2 gn}
     {tail rn vss gn nc abn out gp}
     {vss nbias yb yc abp}
@@ -129,6 +132,7 @@ set pitch 0.8
 set y 1.0
 set rowidx 0
 array set track {}
+set shields {}
 array set stubs {}
 set rightmost 0
 foreach {kind devs} $rows {
@@ -149,7 +153,12 @@ foreach {kind devs} $rows {
     set base [expr {$top + 1.2}]
     set k 0
     foreach net [lindex $channels $rowidx] {
-        set track($rowidx.$net) [expr {$base + $k * $pitch}]
+        set ty [expr {$base + $k * $pitch}]
+        if {[info exists track($rowidx.$net)]} {
+            lappend shields [list $rowidx $net $ty]
+        } else {
+            set track($rowidx.$net) $ty
+        }
         incr k
     }
     set rowdevs($rowidx) $devs
@@ -212,6 +221,17 @@ foreach key [array names stubs] {
     }
     hwire m3 $track($key) $xa $xb
 }
+
+# Run each shield track from its trunk to the end of its row
+foreach shield $shields {
+    lassign $shield r net ty
+    set sx [dict get $trunkx $net]
+    hwire m3 $ty $sx $rowend($r)
+    via34 $sx $ty
+    lappend trunky($net) $ty
+}
+
+# Draw the trunks
 foreach net [concat $trunks $rtrunks] {
     if {![info exists trunky($net)]} continue
     set ys $trunky($net)
@@ -245,22 +265,25 @@ set wmid [expr {[lindex $taps(7) 1] - 1.5}]
 rect nwell [expr {$x0 - 3.5}] [expr {[lindex $taps(5) 1] - 1.5}] [expr {max($rowend(5), $rowend(6)) + 1.5}] $wmid
 rect nwell [expr {$x0 - 3.5}] $wmid [expr {max($rowend(7), $rowend(8)) + 1.5}] [expr {$ytop - 1.0}]
 
-# Place the Miller capacitor as four MIM squares beside the small PMOS rows
+# Place the Miller capacitor as four MIM squares beside the small PMOS rows.
+# Magic's PCell clips a side to 30 um, so its limits are raised to the side drawn. MIM.g allows 5625 um2.
+set capside 34.0
+set cappitch [expr {$capside + 4.0}]
 set cx0 [expr {max($rowend(7), $rowend(8)) + 6.0}]
 set cy0 [expr {[lindex $taps(7) 1] + 1.0}]
-foreach {name dx dy} {CC1 0 0 CC2 28 0 CC3 0 28 CC4 28 28} {
-    place $name cap_cmim [expr {$cx0 + $dx}] [expr {$cy0 + $dy}] w 24 l 24
+foreach {name dx dy} {CC1 0 0 CC2 1 0 CC3 0 1 CC4 1 1} {
+    place $name cap_cmim [expr {$cx0 + $dx * $cappitch}] [expr {$cy0 + $dy * $cappitch}] w $capside l $capside wmax $capside lmax $capside
 }
 
-# Stand RZ upright at the right edge
-set rzx [expr {[dict get $trunkx out] + 2.5}]
-set rzy [expr {[lindex $pin(CC1.box) 1] - 60.0}]
+# Stand RZ upright at the right edge, clear of the array, its top end level with the lower squares
+set rzx [expr {max([dict get $trunkx out], [lindex $pin(CC2.box) 2]) + 2.5}]
+set rzy [expr {[lindex $pin(CC1.box) 1] - 20.0}]
 
 # Magic leaves EXTBlock (111/0) out of an rppd in its GDS, so the resistor is drawn in a cell of its own,
 # given EXTBlock over its poly and body grown by 0.18 um, and read back read-only, which keeps the layer
 load opamp_a1_rzgen -silent
 box 0 0 0 0
-magic::gencell sg13g2::rppd rz_device w 0.5 l 120 bar 0
+magic::gencell sg13g2::rppd rz_device w 0.5 l 60 bar 0
 select top cell
 gds write build/gds/opamp_a1_rz.gds
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]

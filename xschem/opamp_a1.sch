@@ -204,23 +204,23 @@ C {lab_pin.sym} 1180 1560 0 0 {name=p129 lab=gn}
 C {lab_pin.sym} 1220 1590 0 0 {name=p130 lab=vss}
 C {lab_pin.sym} 1220 1560 0 0 {name=p131 lab=vss}
 T {output NMOS 6u/2u, 4x MRN: VGS 0.77 V leaves room for MB2 and MN2} 1240 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1560 0 0 {name=RZ w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1560 0 0 {name=RZ w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1530 0 0 {name=p132 lab=out}
 C {lab_pin.sym} 1600 1590 0 0 {name=p133 lab=cz}
-T {120u, about 62 kohm: the class-AB bias moves with PB, and with 42u loop 1 kept only 45 to 48 degrees} 1640 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=CC1 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {60u, about 31 kohm, so RZ times Cc stays near 217 ns. The class-AB bias moves with PB, and a third of that product left loop 1 only 45 to 48 degrees.} 1640 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=CC1 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 0 {name=p134 lab=gp}
 C {lab_pin.sym} 0 1790 0 0 {name=p135 lab=cz}
-T {four 24u squares, 3.5 pF from the output to GP, top plate on GP so the substrate loads CZ} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1760 0 0 {name=CC2 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {four 34u squares, 6.9 pF from the output to GP, top plate on GP so the substrate loads CZ. The tester's 50 pF on PB (code 011) needed half the gm1/Cc of the former 3.5 pF to keep loop 1 at 55 degrees.} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1760 0 0 {name=CC2 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1730 0 0 {name=p136 lab=gp}
 C {lab_pin.sym} 400 1790 0 0 {name=p137 lab=cz}
 T {part of the Miller capacitor} 440 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1760 0 0 {name=CC3 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1760 0 0 {name=CC3 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1730 0 0 {name=p138 lab=gp}
 C {lab_pin.sym} 800 1790 0 0 {name=p139 lab=cz}
 T {part of the Miller capacitor} 840 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1760 0 0 {name=CC4 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1760 0 0 {name=CC4 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1730 0 0 {name=p140 lab=gp}
 C {lab_pin.sym} 1200 1790 0 0 {name=p141 lab=cz}
 T {part of the Miller capacitor} 1240 1750 0 0 0.2 0.2 {}
