@@ -8,8 +8,16 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Each op-amp line of the core, and the same op-amp with a source in series
 # with its inverting input (offset), and at its output a series voltage source
-# and a shunt current source for double injection
+# and a shunt current source for double injection. The resistor array gets
+# current probes on R4's top, R2's top (e5) and the sink node y, so that the
+# currents of R4 and R3 can be read.
 PROBES = {
+    "xres b3 b2 e5 y x r4 vss resistor_array": [
+        "vr4 r4 r4_res dc 0",
+        "ve5 e5 e5_res dc 0",
+        "vy y_res y dc 0",
+        "xres b3 b2 e5_res y_res x r4_res vss resistor_array",
+    ],
     "xa1 b3 a2 pb pbias nbias vdd vss opamp_a1": [
         "vos1 a2 a2_in dc 0",
         "xa1 b3 a2_in pb_out pbias nbias vdd vss opamp_a1",

@@ -10,13 +10,14 @@ spec.loader.exec_module(core_probe)
 
 
 def test_probe_core_follows_the_core():
-    print("the probe core keeps every core line and adds four sources")
+    print("the probe core keeps every core line and adds seven sources")
     core = (ROOT / "spice" / "bandgap_core.spice").read_text()
     probe = core_probe.derive(core)
     assert ".subckt core_probe vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd vss" in probe
-    for source in ("vos1 a2 a2_in", "vos2 x x_in", "vinj1 pb pb_out", "vinj2 m1g m1g_out"):
+    for source in ("vos1 a2 a2_in", "vos2 x x_in", "vinj1 pb pb_out", "vinj2 m1g m1g_out",
+                   "vr4 r4 r4_res", "ve5 e5 e5_res", "vy y_res y"):
         assert source in probe
-    kept = [line for line in core.splitlines()[1:] if not line.startswith(("xa1", "xa2", ".subckt"))]
+    kept = [line for line in core.splitlines()[1:] if not line.startswith(("xa1", "xa2", "xres", ".subckt"))]
     for line in kept:
         assert line in probe.splitlines()
 
