@@ -427,3 +427,60 @@ checks were added; its logs, read afterwards, show every sample with R1 above
 60 mV and the expected signs, and none fell back to a transient operating
 point.
 
+
+Operating points checked for the running state
+----------------------------------------------
+
+A solved operating point can land in a state that is neither running nor
+off. With the sparse solver and the macro hint, the ``idle`` bench's
+operating point at slow_cold went through gmin stepping, source stepping and
+the transient fallback (nearly 9 minutes) and ended with R1 at 17.9 mV and
+VREF at 1.4527 V; at ss with 3.6 V and -40 C it ended with R1 at 46 mV.
+Both runs stopped without a figure. A transient started from such a state
+returns to the running state within 100 us, so the start-up is sound and
+the benches were not. In one mismatch sample outside seeds 1 to 300, the
+trim bench's VBE reading failed gmin and source stepping, and ngspice's own
+10 us transient fallback stopped with "timestep too small" at the bipolar
+array.
+
+The trim, idle, offset and psrr benches now check every operating point
+before any figure is printed. The core counts as running when A1's inputs
+(a2 and b3) and A2's inputs (x and a1) are within 2 mV of each other, after
+any offset source that the bench adds, and when R1 carries 2 kT/q ln 8
+within 10 % at the bench's temperature. A B source with ``v=temper`` puts
+the temperature on a node for this. In the running state the ratio is 1.017
+at slow_cold, 1.029 at tt and 1.042 at fast_hot. An operating point that
+fails the check is solved again by a 400 us power-up transient from all
+nodes at zero (``optran 0 0 0 100n 400u 0``) and checked again, and the
+bench stops without a figure if it still fails.
+
+Once ``optran`` is set, ngspice solves every later operating point of the
+deck by the same transient, about 15 s on the core, so the benches use it
+only as the fallback. The exceptions are:
+
+- The ``idle`` bench starts its transient from power-up every time, because
+  the power-up takes about 40 s at every corner and crossing, where the
+  solved point took 25 s at fast_hot and nearly 9 minutes at slow_cold.
+  Both loops and R1 are checked over the whole 60 us that follows.
+- A dc sweep aborts with ``optran`` set. When the trim bench's temperature
+  sweep misses the running state at any point, the bench takes the core's
+  power-up state at 27 C, hints every node at it, and sweeps again.
+- The trim bench writes one deck for each reading. A deck that misses the
+  running state, or whose operating point fails outright, is run again with
+  the power-up transient in place of the solved point.
+
+The offset bench now reads K from the core's own operating point. Current
+probes on R4's top, R2's top (``e5``) and the sink node ``y`` of the probe
+core give R4 with the ladder as (VREF - x) / I(R4) and R3 as (x - y) /
+(I(y) - I(e5)). The second resistor copy that the bench used before held
+``y`` at 0.49 V, while in the core ``y`` moves from 0.31 to 0.58 V over the
+corners.
+
+Mismatch samples of the trim bench
+----------------------------------
+
+signoff sets ``SIGNOFF_SEED`` to the sample's seed in a mismatch sample and
+leaves it empty in the nominal run. The trim bench skips the trim range
+(codes 0, 16 and 31) in a sample, because no mismatch row reads
+``range_pct`` or ``step_mv``. This takes about 20 s of 75 s off each sample
+at tt.

@@ -1,6 +1,7 @@
 """Trim bench: read VREF and VBE through the test pin at 27 C, pick the code, sweep temperature."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,9 +11,18 @@ from .ngspice import read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 SWEEP_TEMPS = list(range(-40, 86))
+TRIM_TEMP_C = 27
 
-# R1 carries 2 delta-VBE, 80 to 130 mV, only while the core runs
-RUNNING_R1_V = 0.06
+# Running state: both loops hold their inputs within 2 mV, and R1 carries
+# 2 kT/q ln 8 within 10 %
+LOOP_LIMIT_V = 2e-3
+R1_TOLERANCE = 0.1
+BOLTZMANN_V_PER_K = 8.617333e-5
+
+# Operating point by a 400 us power-up transient from all nodes at zero. It
+# is the fallback only, because it takes 15 s on the core and every later
+# analysis of the deck repeats it, and because a dc sweep aborts with it set.
+POWER_UP = "optran 0 0 0 100n 400u 0"
 CORE_NODESET = (
     ".nodeset v(pb)='vdd-1.2' v(vref)=1.25 v(a1)=0.67 v(xcore.a2)=1.34 "
     "v(b3)=1.34 v(xcore.x)=0.67 v(xcore.m1g)=0.4 v(xcore.sense)={vdd}"
@@ -40,13 +50,13 @@ def trim_sources(code, supply="vdd"):
     return "\n".join(f"vt{k} t{k} 0 {{{supply}*{bit}}}" for k, bit in enumerate(bits))
 
 
-def core_deck(title, code, control):
+def core_deck(title, code, control, nodeset=CORE_NODESET):
     return f"""{title}
 {header()}
 {trim_sources(code)}
 vdd vdd 0 {{vdd}}
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 bandgap_core
-{CORE_NODESET}
+{nodeset}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -54,6 +64,74 @@ set num_threads=1
 .endc
 .end
 """
+
+
+def r1_expected(temp_c):
+    """Voltage across R1 in the running state, two delta-VBE of a 1:8 pair."""
+    return 2 * BOLTZMANN_V_PER_K * (temp_c + 273.15) * math.log(8)
+
+
+def running_problem(a1_input_v, a2_input_v, r1_v, temp_c):
+    """What keeps an operating point from the running state, or None when it runs."""
+    problems = []
+    if not abs(a1_input_v) < LOOP_LIMIT_V:
+        problems.append(f"A1 input at {a1_input_v * 1e3:.3f} mV")
+    if not abs(a2_input_v) < LOOP_LIMIT_V:
+        problems.append(f"A2 input at {a2_input_v * 1e3:.3f} mV")
+    expected = r1_expected(temp_c)
+    if not abs(r1_v / expected - 1) < R1_TOLERANCE:
+        problems.append(f"R1 at {r1_v * 1e3:.2f} mV, {expected * 1e3:.2f} mV expected")
+    return ", ".join(problems) or None
+
+
+def check_running(a1_input_v, a2_input_v, r1_v, temp_c, where):
+    """Refuse a reading taken outside the running state."""
+    problem = running_problem(a1_input_v, a2_input_v, r1_v, temp_c)
+    if problem:
+        raise RuntimeError(f"core is not running in {where}: {problem}")
+
+
+def state_lines(prefix="", suffix=""):
+    """Control lines printing A1's and A2's inputs and R1 of the last operating point."""
+    return f"""let a1_input = v({prefix}xcore.a2) - v({prefix}b3)
+let a2_input = v({prefix}xcore.x) - v({prefix}a1)
+let r1 = v({prefix}b3) - v({prefix}b2)
+echo "core_a1_input_v{suffix} = $&a1_input"
+echo "core_a2_input_v{suffix} = $&a2_input"
+echo "core_r1_v{suffix} = $&r1"
+"""
+
+
+def state_names(suffix=""):
+    return [f"core_a1_input_v{suffix}", f"core_a2_input_v{suffix}", f"core_r1_v{suffix}"]
+
+
+def run_running(folder, name, make_deck, names, suffixes=("",)):
+    """Figures of a deck of operating points at 27 C, each checked for the running state.
+
+    The deck is run first with ngspice's own operating point. When any point
+    misses the running state or fails to solve, it is run again with every
+    operating point taken from power-up, and a miss there is an error.
+    """
+    wanted = list(names) + [check for suffix in suffixes for check in state_names(suffix)]
+    for start in ("", POWER_UP):
+        label = f"{name}_power_up" if start else name
+        try:
+            figures = read_figures(run_deck(make_deck(start), folder, label), wanted)
+        except (RuntimeError, ValueError) as error:
+            problem = str(error)
+        else:
+            problems = []
+            for suffix in suffixes:
+                found = running_problem(*(figures[check] for check in state_names(suffix)), TRIM_TEMP_C)
+                if found:
+                    problems.append(f"{suffix.strip('_') or 'op'}: {found}")
+            problem = "; ".join(problems)
+            if not problem:
+                return figures
+        if start:
+            raise RuntimeError(f"core is not running in {label}: {problem}")
+        print(f"{name}: {problem}; solving again from power-up", flush=True)
 
 
 def read_through_pin(folder, code=trim.MIDDLE_CODE):
@@ -72,7 +150,9 @@ def read_pin(folder, name, select, code):
     selects = "\n".join(
         f"vsel{k} sel{k} 0 {{vddd*{int(k == select)}}}" for k in range(5)
     )
-    deck = f"""trim reading through the test pin
+
+    def deck(start):
+        return f"""trim reading through the test pin
 {header()}
 vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vddd}}
@@ -84,24 +164,31 @@ rpin atest 0 10meg
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-option temp=27
+option temp={TRIM_TEMP_C}
+{start}
 op
 let reading = v(atest)
-let r1 = v(xtop.b3) - v(xtop.b2)
 echo "{name} = $&reading"
-echo "core_r1_v = $&r1"
+{state_lines("xtop.")}
 .endc
 .end
 """
-    figures = read_figures(run_deck(deck, folder, name), [name, "core_r1_v"])
-    check_running(figures["core_r1_v"], name)
-    return figures[name]
+
+    return run_running(folder, name, deck, [name])[name]
 
 
-def check_running(r1_v, where):
-    """Refuse a reading taken while the core sits in its zero-current state."""
-    if not r1_v >= RUNNING_R1_V:
-        raise RuntimeError(f"core is not running in {where}: R1 holds {r1_v} V")
+def sweep_control(name):
+    return f"""dc temp {TRIM_TEMP_C} {SWEEP_TEMPS[-1]} 1
+let r1 = v(b3) - v(b2)
+let a1_input = v(xcore.a2) - v(b3)
+let a2_input = v(xcore.x) - v(a1)
+wrdata {name}_up.txt v(vref) r1 a1_input a2_input
+dc temp {TRIM_TEMP_C} {SWEEP_TEMPS[0]} -1
+let r1 = v(b3) - v(b2)
+let a1_input = v(xcore.a2) - v(b3)
+let a2_input = v(xcore.x) - v(a1)
+wrdata {name}_down.txt v(vref) r1 a1_input a2_input
+"""
 
 
 def sweep(folder, code):
@@ -111,15 +198,54 @@ def sweep(folder, code):
     that started at either end failed to converge there on some codes.
     """
     name = f"sweep_{code}"
-    control = f"""dc temp 27 {SWEEP_TEMPS[-1]} 1
-let r1 = v(b3) - v(b2)
-wrdata {name}_up.txt v(vref) r1
-dc temp 27 {SWEEP_TEMPS[0]} -1
-let r1 = v(b3) - v(b2)
-wrdata {name}_down.txt v(vref) r1
+    files = (Path(folder) / f"{name}_up.txt", Path(folder) / f"{name}_down.txt")
+    for path in files:
+        path.unlink(missing_ok=True)
+    try:
+        run_deck(core_deck(f"trim sweep at code {code}", code, sweep_control(name)), folder, name)
+        return read_sweep(*files)
+    except (RuntimeError, ValueError) as error:
+        print(f"{name}: {error}; sweeping again from the power-up state", flush=True)
+
+    # Hint every node with the power-up state at 27 C, because a dc sweep
+    # aborts with the power-up operating point set
+    for path in files:
+        path.unlink(missing_ok=True)
+    nodeset = power_up_nodeset(folder, code)
+    deck = core_deck(f"trim sweep at code {code} from power-up", code, sweep_control(name), nodeset)
+    run_deck(deck, folder, f"{name}_power_up")
+    return read_sweep(*files)
+
+
+def power_up_nodeset(folder, code):
+    """A .nodeset line holding every node of the core's power-up state at 27 C."""
+    name = f"power_up_{code}"
+    control = f"""{POWER_UP}
+option temp={TRIM_TEMP_C}
+op
+print all > {name}_nodes.txt
+{state_lines()}
 """
-    run_deck(core_deck(f"trim sweep at code {code}", code, control), folder, name)
-    return read_sweep(Path(folder) / f"{name}_up.txt", Path(folder) / f"{name}_down.txt")
+    log = run_deck(core_deck(f"power-up state at code {code}", code, control, ""), folder, name)
+    figures = read_figures(log, state_names())
+    check_running(*(figures[check] for check in state_names()), TRIM_TEMP_C, f"the power-up state at code {code}")
+    return nodeset_line(Path(folder) / f"{name}_nodes.txt")
+
+
+def nodeset_line(path):
+    """Node voltages of a printed operating point as one .nodeset line; branch and device nodes are left out."""
+    hints = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("=")
+        if len(fields) != 2:
+            continue
+        node, value = fields[0].strip(), fields[1].strip()
+        if not node or "#" in node or node.startswith(("n.", "i(", "@")):
+            continue
+        hints.append(f"v({node})={float(value):.6g}")
+    if not hints:
+        raise ValueError(f"no node voltages in {path}")
+    return ".nodeset " + " ".join(hints)
 
 
 def read_sweep(*paths):
@@ -130,10 +256,11 @@ def read_sweep(*paths):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 4 or fields[0] != fields[2]:
+            if len(fields) != 8 or len(set(fields[0::2])) != 1:
                 raise ValueError(f"unexpected sweep line in {path}: {line!r}")
-            check_running(float(fields[3]), f"{path} at {fields[0]} C")
-            points.setdefault(round(float(fields[0]), 6), float(fields[1]))
+            temp_c, vref, r1, a1_input, a2_input = (float(field) for field in [fields[0], *fields[1::2]])
+            check_running(a1_input, a2_input, r1, temp_c, f"{path} at {fields[0]} C")
+            points.setdefault(round(temp_c, 6), vref)
     temps = sorted(points)
     if [round(t) for t in temps] != SWEEP_TEMPS:
         raise ValueError(f"sweeps in {', '.join(map(str, paths))} do not cover {SWEEP_TEMPS[0]} to {SWEEP_TEMPS[-1]} C in 1 C steps")
@@ -143,22 +270,20 @@ def read_sweep(*paths):
 def vref_at_codes(folder, codes):
     """VREF of the core at the trim temperature, 27 C, for several codes."""
     supply = float(os.environ.get("SIGNOFF_VDD", "3.3"))
-    lines = ["option temp=27"]
-    for code in codes:
-        for k in range(5):
-            lines.append(f"alter vt{k} dc={supply * ((code >> k) & 1)}")
-        lines.append("op")
-        lines.append(f"let v_{code} = v(vref)")
-        lines.append(f"let r1_{code} = v(b3) - v(b2)")
-        lines.append(f'echo "vref_code_{code} = $&v_{code}"')
-        lines.append(f'echo "core_r1_code_{code} = $&r1_{code}"')
-    control = "\n".join(lines)
-    log = run_deck(core_deck("trim range", trim.MIDDLE_CODE, control), folder, "range")
+
+    def deck(start):
+        lines = [f"option temp={TRIM_TEMP_C}", start]
+        for code in codes:
+            for k in range(5):
+                lines.append(f"alter vt{k} dc={supply * ((code >> k) & 1)}")
+            lines.append("op")
+            lines.append(f"let v_{code} = v(vref)")
+            lines.append(f'echo "vref_code_{code} = $&v_{code}"')
+            lines.append(state_lines(suffix=f"_code_{code}"))
+        return core_deck("trim range", trim.MIDDLE_CODE, "\n".join(lines))
+
     names = [f"vref_code_{code}" for code in codes]
-    checks = [f"core_r1_code_{code}" for code in codes]
-    figures = read_figures(log, names + checks)
-    for check in checks:
-        check_running(figures[check], f"the range reading, {check}")
+    figures = run_running(folder, "range", deck, names, [f"_code_{code}" for code in codes])
     return [figures[name] for name in names]
 
 
@@ -176,22 +301,30 @@ def characterise(folder):
     v27, slopes = [], []
     for code in codes:
         temps, volts = sweep(folder, code)
-        v27.append(volts[SWEEP_TEMPS.index(27)])
+        v27.append(volts[SWEEP_TEMPS.index(TRIM_TEMP_C)])
         slopes.append(slope(temps, volts))
         print(f"code {code}: VREF(27 C) {v27[-1]:.5f} V, slope {slopes[-1] * 1e6:.2f} uV/C", flush=True)
     step = (v27[-1] - v27[0]) / (codes[-1] - codes[0])
-    control = """option temp=27
+
+    def deck(start):
+        control = f"""option temp={TRIM_TEMP_C}
+{start}
 op
 let vbe = v(a1)
-let r1 = v(b3) - v(b2)
 echo "vbe_v = $&vbe"
-echo "core_r1_v = $&r1"
+{state_lines()}
 """
-    log = run_deck(core_deck("VBE at 27 C", trim.MIDDLE_CODE, control), folder, "vbe")
-    check_running(read_figures(log, ["core_r1_v"])["core_r1_v"], "the VBE reading")
-    print(f"vbe_v = {read_figures(log, ['vbe_v'])['vbe_v']:.5f}")
+        return core_deck("VBE at 27 C", trim.MIDDLE_CODE, control)
+
+    vbe = run_running(folder, "vbe", deck, ["vbe_v"])["vbe_v"]
+    print(f"vbe_v = {vbe:.5f}")
     print(f"v_star_v = {trim.zero_tc_voltage(codes, v27, slopes):.5f}")
     print(f"step_mv = {step * 1e3:.4f}")
+
+
+def mismatch_sample():
+    """True in a mismatch sample, where signoff sets the sample's seed; the nominal run leaves it empty."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
 def main(argv=None):
@@ -215,9 +348,14 @@ def main(argv=None):
 
     print(f"sweeping -40 to 85 C at code {code}", flush=True)
     temps, volts = sweep(folder, code)
-    v_nominal = volts[SWEEP_TEMPS.index(27)]
+    v_nominal = volts[SWEEP_TEMPS.index(TRIM_TEMP_C)]
     print(f"vref_trimmed_v = {v_nominal:.6f}")
     print(f"tc_ppm = {trim.box_tc_ppm(temps, volts, v_nominal):.3f}")
+
+    # Skip the range in a mismatch sample, because only tc_ppm is read there
+    if mismatch_sample():
+        print(f"mismatch sample {os.environ['SIGNOFF_SEED']}: range not read", flush=True)
+        return 0
 
     print("reading codes 0, 16 and 31 at 27 C", flush=True)
     low, middle, high = vref_at_codes(folder, [0, trim.MIDDLE_CODE, trim.CODES - 1])
