@@ -9,7 +9,7 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch crossings clean
+.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch tc-mismatch-seed2 crossings clean
 all: netlist rtl
 
 netlist: $(NETLISTS) build/benches/core_probe.spice
@@ -94,8 +94,18 @@ mismatch: netlist rtl layout extracted
 	done
 	python3 benches/mismatch_report.py build/mismatch doc/mismatch.rst
 
+# Run the 30 tc_mismatch samples on a second seed set and record them (outside CI)
+TC_SEED2_SAMPLES ?= 30
+TC_SEED2_CORES ?= 3
+TC_SEED2_RUNS := build/runs/tc_mismatch_seed2
+tc-mismatch-seed2: netlist rtl layout extracted
+	@mkdir -p build/runs
+	-signoff sim signoff/jabtrim.toml trim --corner tt --samples $(TC_SEED2_SAMPLES) --seed 2 -j $(TC_SEED2_CORES) --out $(TC_SEED2_RUNS) > $(TC_SEED2_RUNS).log 2>&1
+	tail -3 $(TC_SEED2_RUNS).log
+	python3 benches/tc_mismatch_record.py $(TC_SEED2_RUNS) $(TC_SEED2_SAMPLES) 2 doc/tc_mismatch_seed2.rst
+
 # Run each block's shortest bench once at the crossings of the ranges (outside CI)
-CROSSING_BENCHES := op offset loop1 loop2 psrr trim dips macro
+CROSSING_BENCHES := op offset loop1 loop2 psrr trim idle dips macro
 crossings: netlist rtl layout extracted
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \

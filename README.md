@@ -157,6 +157,10 @@ on every configuration in `signoff/`):
 
     make test
 
+`.ci/run` runs `make test` and then prints the run time of every bench run,
+per bench and corner, from the run folders under `build/signoff/`
+(`python3 benches/run_times.py build/signoff/*/`).
+
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells; `gen_arrays.py` and `trim_ladder.py` type out the regular arrays and the ladder |
@@ -165,4 +169,4 @@ on every configuration in `signoff/`):
 | `benches/` | sign-off benches; `benches/blocks/` holds each leaf's own bench (`make block-NAME`), `benches/checks/` the check of the loop measurement (`make loop-method`) |
 | `layout/` | Magic scripts of the drawn blocks (`make layout`), the project's layout rule check (`make rules`) and the plot script of `doc/images/` |
 | `python/jabtrim/` | trim procedure and the trim bench |
-| `doc/` | design review, design notes, and the mismatch and crossing records (`make mismatch`, `make crossings`, outside CI) |
+| `doc/` | design review, design notes, and the mismatch, second-seed and crossing records (`make mismatch`, `make tc-mismatch-seed2`, `make crossings`, outside CI) |
