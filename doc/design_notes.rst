@@ -435,10 +435,11 @@ A solved operating point can land in a state that is neither running nor
 off. With the sparse solver and the macro hint, the ``idle`` bench's
 operating point at slow_cold went through gmin stepping, source stepping and
 the transient fallback (nearly 9 minutes) and ended with R1 at 17.9 mV and
-VREF at 1.4527 V; at ss with 3.6 V and -40 C it ended with R1 at 46 mV.
-Both runs stopped without a figure. A transient started from such a state
-returns to the running state within 100 us, so the start-up is sound and
-the benches were not. In one mismatch sample outside seeds 1 to 300, the
+VREF at 1.4527 V. At ss with 3.6 V and -40 C R1 fell to 42 mV, and at the
+crossing with fast passives (ss, 3.0 V, -40 C, res and cap bcs) to 13.7 mV.
+These runs stopped without a figure. A transient started from such a state
+returns to the running state within 100 us, so the start-up is sound and the
+fault lay in the benches. In one mismatch sample outside seeds 1 to 300, the
 trim bench's VBE reading failed gmin and source stepping, and ngspice's own
 10 us transient fallback stopped with "timestep too small" at the bipolar
 array.
@@ -458,16 +459,21 @@ Once ``optran`` is set, ngspice solves every later operating point of the
 deck by the same transient, about 15 s on the core, so the benches use it
 only as the fallback. The exceptions are:
 
-- The ``idle`` bench starts its transient from power-up every time, because
-  the power-up takes about 40 s at every corner and crossing, where the
-  solved point took 25 s at fast_hot and nearly 9 minutes at slow_cold.
-  Both loops and R1 are checked over the whole 60 us that follows.
+- The ``idle`` bench starts its transient from power-up every time. The
+  whole run then takes about 40 s at every corner and crossing, where with
+  the solved point it took 25 to 36 s at tt, fast_hot and the hot
+  crossings and about 9 minutes at the three cold ones. Both loops and R1
+  are checked over the whole 60 us that follows.
 - A dc sweep aborts with ``optran`` set. When the trim bench's temperature
   sweep misses the running state at any point, the bench takes the core's
   power-up state at 27 C, hints every node at it, and sweeps again.
 - The trim bench writes one deck for each reading. A deck that misses the
   running state, or whose operating point fails outright, is run again with
   the power-up transient in place of the solved point.
+
+With the solved points rejected on purpose at tt, the power-up paths gave
+the same figures as the solved ones: VREF through the pin 1.22694 V, trimmed
+TC 9.436 ppm/C, offset gains -2.4948 and 3.0184, and PSRR 74.9 dB.
 
 The offset bench now reads K from the core's own operating point. Current
 probes on R4's top, R2's top (``e5``) and the sink node ``y`` of the probe
