@@ -27,25 +27,26 @@ set num_threads=1
 save v(vref) i(vsense_vdd) i(vsense_vddd) v(xdut.a1) v(xdut.xcore.a2) v(xdut.b3) v(xdut.b2) v(xdut.xcore.x) v(temp_c)
 
 * Start from power-up, not from a solved operating point
-* The solved point landed in a low state at slow_cold (R1 17.9 mV, VREF
-* 1.45 V) and failed at slow_cold with 3.6 V. A 400 us power-up transient
-* from all nodes at zero reaches the running state at every corner.
+* After 9 minutes of stepping, the solved point landed in a low state at
+* slow_cold (R1 17.9 mV, VREF 1.45 V) and at the two cold crossings. A 400 us
+* power-up transient from all nodes at zero reaches the running state at
+* every corner and crossing in about 40 s.
 optran 0 0 0 100n 400u 0
 tran 50n 60u
 
 * Check both loops and R1 over the whole run before any figure is printed
-let a1_in_mv = vecmax(abs(v(xdut.xcore.a2) - v(xdut.b3))) * 1e3
-let a2_in_mv = vecmax(abs(v(xdut.xcore.x) - v(xdut.a1))) * 1e3
+let a1_input_mv = vecmax(abs(v(xdut.xcore.a2) - v(xdut.b3))) * 1e3
+let a2_input_mv = vecmax(abs(v(xdut.xcore.x) - v(xdut.a1))) * 1e3
 let r1_ideal = 2 * 8.617333e-5 * (v(temp_c) + 273.15) * ln(8)
 let r1_ratio = (v(xdut.b3) - v(xdut.b2)) / r1_ideal
 let r1_error = vecmax(abs(r1_ratio - 1))
 let core_r1_v = vecmin(v(xdut.b3) - v(xdut.b2))
 echo "core_r1_v = $&core_r1_v"
-echo "core_a1_input_mv = $&a1_in_mv"
-echo "core_a2_input_mv = $&a2_in_mv"
+echo "core_a1_input_mv = $&a1_input_mv"
+echo "core_a2_input_mv = $&a2_input_mv"
 echo "core_r1_error = $&r1_error"
-if a1_in_mv > 2 or a2_in_mv > 2 or r1_error > 0.1
-  echo "core is not running: A1 input $&a1_in_mv mV, A2 input $&a2_in_mv mV, R1 off by $&r1_error"
+if a1_input_mv > 2 or a2_input_mv > 2 or r1_error > 0.1
+  echo "core is not running: A1 input $&a1_input_mv mV, A2 input $&a2_input_mv mV, R1 off by $&r1_error"
   quit
 end
 meas tran idd_a avg i(vsense_vdd) from=40u to=60u

@@ -119,7 +119,9 @@ def run_running(folder, name, make_deck, names, suffixes=("",)):
         try:
             figures = read_figures(run_deck(make_deck(start), folder, label), wanted)
         except (RuntimeError, ValueError) as error:
-            problem = str(error)
+            # Name the log rather than quote ngspice's message, so that this
+            # run's output never carries a simulator error line of its own
+            problem = f"no operating point, see {label}.log" if not start else str(error)
         else:
             problems = []
             for suffix in suffixes:
@@ -204,8 +206,11 @@ def sweep(folder, code):
     try:
         run_deck(core_deck(f"trim sweep at code {code}", code, sweep_control(name)), folder, name)
         return read_sweep(*files)
-    except (RuntimeError, ValueError) as error:
-        print(f"{name}: {error}; sweeping again from the power-up state", flush=True)
+    except RuntimeError as error:
+        reason = str(error) if "not running" in str(error) else f"no sweep, see {name}.log"
+        print(f"{name}: {reason}; sweeping again from the power-up state", flush=True)
+    except ValueError:
+        print(f"{name}: incomplete sweep; sweeping again from the power-up state", flush=True)
 
     # Hint every node with the power-up state at 27 C, because a dc sweep
     # aborts with the power-up operating point set
