@@ -453,7 +453,8 @@ the temperature on a node for this. In the running state the ratio is 1.017
 at slow_cold, 1.029 at tt and 1.042 at fast_hot. An operating point that
 fails the check is solved again by a 400 us power-up transient from all
 nodes at zero (``optran 0 0 0 100n 400u 0``) and checked again, and the
-bench stops without a figure if it still fails.
+bench stops without a figure if it still fails. In these four benches the
+check replaces the earlier floor of 60 mV on R1.
 
 Once ``optran`` is set, ngspice solves every later operating point of the
 deck by the same transient, about 15 s on the core, so the benches use it
@@ -488,5 +489,5 @@ Mismatch samples of the trim bench
 signoff sets ``SIGNOFF_SEED`` to the sample's seed in a mismatch sample and
 leaves it empty in the nominal run. The trim bench skips the trim range
 (codes 0, 16 and 31) in a sample, because no mismatch row reads
-``range_pct`` or ``step_mv``. This takes about 20 s of 75 s off each sample
-at tt.
+``range_pct`` or ``step_mv``. A sample then takes
+about 53 s at tt, where the nominal run takes 75 s.
