@@ -489,5 +489,5 @@ Mismatch samples of the trim bench
 signoff sets ``SIGNOFF_SEED`` to the sample's seed in a mismatch sample and
 leaves it empty in the nominal run. The trim bench skips the trim range
 (codes 0, 16 and 31) in a sample, because no mismatch row reads
-``range_pct`` or ``step_mv``. A sample then takes
-about 53 s at tt, where the nominal run takes 75 s.
+``range_pct`` or ``step_mv``. A sample then takes about 53 s at tt, where
+the nominal run takes 75 s.
