@@ -14,13 +14,15 @@ ren0 en0 0 1k
 ren1 en1 0 1k
 ren3 en3 0 1k
 ren4 en4 0 1k
-ven2 sel_pb 0 dc 0
+ven2 sel_pb 0 dc {pb_on*vdd}
 ren2 sel_pb en2 1k
 rtester atest 0 10meg
 ctester atest 0 50p
 
-* Start the PB path closed and the pin at PB; the mux-open solve finds its state without these
-.nodeset v(atest)='vdd-1.2' v(xmux.g2)=0 v(xmux.gc2)={vdd}
+* Hint the PB path's gates and the pin in both states of en2. At slow_cold
+* the closed path with no hint solved to a state with R1 near 10 mV.
+.param pb_on=0
+.nodeset v(atest)={pb_on*(vdd-1.2)} v(xmux.g2)={(1-pb_on)*vdd} v(xmux.gc2)={pb_on*vdd}
 
 
 .control
@@ -46,8 +48,6 @@ if off_state > 0
   end
 end
 let core_r1_v = v(b3) - v(b2)
-let vdd_now = v(vdd)
-set vdd_value = "$&vdd_now"
 echo "core_r1_v = $&core_r1_v"
 
 * Break loop 1 at A1's output, loop 2 closed: voltage, then current injection
@@ -110,7 +110,8 @@ let overshoot = 100 * (peak - after) / moved
 echo "overshoot_pct = $&overshoot"
 
 * Put PB on the test pin and find the running state again
-alter ven2 dc = $vdd_value
+alterparam pb_on = 1
+reset
 op
 let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal

@@ -491,3 +491,79 @@ leaves it empty in the nominal run. The trim bench skips the trim range
 (codes 0, 16 and 31) in a sample, because no mismatch row reads
 ``range_pct`` or ``step_mv``. A sample then takes about 53 s at tt, where
 the nominal run takes 75 s.
+
+Loop 1 through the op-amps' bias
+--------------------------------
+
+Loop 1 read 64 to 69 degrees of phase margin on the drawn core, yet a 1 mV
+step at A1's input made ``a2 - b3`` overshoot by 25 % at fast_hot, and its
+gain margin was 6.3 dB. PB set the op-amps' bias as well as the mirror:
+``pbias`` followed it through 100 kohm and 1 pF (1.6 MHz) and ``nbias``
+through MQ and NB, so A1's own tail and output bias moved inside loop 1, a
+path that the injection at PB does not break. With both biases held by 1 uF
+in a scratch run the gain margin rose to 8.5 dB only, because a second path
+kept the loop gain high up to the frequency of -180 degrees: PB also reaches
+``a2`` through MN, NY, MY, ``y``, R2 and Q5, where the sink's change at
+``y`` moves Q5's current and cancels about two thirds of MA's own change at
+``a2``. That path rolls off only in the MHz range.
+
+Three changes took the loop off both paths above 16 kHz:
+
+- RPB is 2 Mohm of rhigh with 5 pF (CPBIAS), and MQ takes its gate from
+  ``pbias``, so both op-amp biases follow PB only below 16 kHz.
+- MY takes its gate from NY through 500 kohm of rhigh with 20 pF to ``vss``
+  (RNYF, CNYF). The low-frequency gain is unchanged and the gain above
+  16 kHz falls by about 9 dB. The resistor adds about 90 nV per root hertz
+  to MY's gate below 16 kHz, about eight times MY's own noise, which the
+  noise estimate of the model must carry.
+- A1's Miller capacitor is doubled to 6.9 pF and RZ halved to 31 kohm, so
+  the zero stays put and the crossover halves. The tester's load on PB needed
+  this (next section).
+
+With all three, loop 1 has 82.3 to 88.2 degrees, 17.7 to 19.0 dB and an
+overshoot of 7.6 to 10.2 % at the three corners, and loop 2 69.2 to 72.0
+degrees, 25.1 to 25.8 dB and 1.2 to 2.3 % (``signoff sim
+signoff/jabtrim.toml loop1 loop2 --corner tt,slow_cold,fast_hot``). The
+overshoot is read against the input difference 50 us after the step, after
+the filters' slow tail. The filters alone with A1 unchanged gave 14.4 dB,
+but only 55.9 degrees with PB on the pin at fast_hot. The new rows gm_a1,
+gm_a2, step_a1 and step_a2 hold these figures at every corner.
+
+Loop 1 with a core node on the test pin
+---------------------------------------
+
+With code 011 the tester's 10 Mohm and 50 pF hang on PB through MSW2 and
+MSC2. The loop then read 39.0 degrees at fast_hot, because the 50 pF moved
+A1's output pole down to the crossover. A larger CPB made it worse (54, 51
+and 47 degrees with 4, 10 and 20 pF more in scratch runs), and a series
+resistor would drop the tester's 0.23 uA. With the changes of the previous
+section the loop keeps 58.7 degrees at fast_hot, 65.0 at tt and 69.0 at
+slow_cold with 29 dB of gain margin (rows pm_a1_pin and gm_a1_pin). The
+``loop1`` bench selects PB through the mux's own gate, hints the path's gates
+and the pin in each state of en2, and at slow_cold without the hint the
+closed path solved to a state with R1 near 10 mV.
+
+The same runs with the other codes found that R1's top on the pin (code 100)
+makes loop 1 unstable: -46 degrees and -9 dB at fast_hot, and -39 degrees
+before the repair. The pin's 50 pF on ``b3``, whose own impedance is R1 plus
+stack B (about 32 kohm), cuts the negative-feedback path through ``b3``
+above about 90 kHz, and the positive path through ``a2`` is left. R1's
+bottom (code 101) leaves about 59 degrees, and VBE (code 010) 94 degrees.
+These readings are for diagnosis, not for the trim. The fix is a buffer
+between ``b3`` or ``b2`` and the pin, which is not built yet, and the case
+is listed in ``signoff/pending``.
+
+Headroom in the bias mirror
+---------------------------
+
+MY had 49 mV above vdsat at fast_hot: ``y`` falls to 0.314 V at both hot
+corners, and 32u/8u at 2I needed 0.264 V. MY is now 128u/8u, with NY and MPS
+64u/8u, so vdsat is 0.18 V and the margin 134 mV. The current matching of
+the sink is kept, because the fourfold area halves the threshold spread
+while the lower overdrive doubles gm/I. MPD, 1u/8u, ran 2.7 V of VSG at ff
+and 85 C, so PC sat at 0.28 V with 3.0 V and left MPS 19 mV and MQC 76 mV.
+A 2u/8u MPD puts PC 1.1 to 1.8 V below ``vdd``. A wider MPD eats MA's drain
+voltage: in scratch runs 3u left MA 88 mV at slow_cold and 4u 17 mV. The
+``op`` bench prints the margin of every device that must be saturated
+(row sat_margin): 121.1 mV at slow_cold (A1's MB2), 153.1 mV at tt and
+134.0 mV at fast_hot and at fast_hot with 3.0 V (MY).

@@ -355,3 +355,147 @@ The reviewer also checked and found sound the headroom of A1's inputs
 0.84 V), the supply current (11I), the re-centred resistors (VREF 1.24 V by
 hand, reach 4.74 %), the loops after the change, and the lower current
 density (beta 716 to 787).
+
+Review of the drawn core
+------------------------
+
+The drawn core was run outside CI: operating regions at the corners and the
+supply crossings, an independent double injection and step responses of both
+loops, the layouts' centroids and extraction, supply stress cases and
+mismatch samples on other seeds. Each finding below was repaired before the
+model is fitted to the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - RV7
+     - PB also set the op-amps' bias (``pbias`` through a 1.6 MHz filter,
+       ``nbias`` through MQ), a path inside loop 1 that the injection does
+       not break: 6.3 dB of gain margin and 25 % overshoot at fast_hot
+       behind 64 degrees.
+     - serious
+     - Op-amp bias filtered at 16 kHz (2 Mohm rhigh, 5 pF, MQ on
+       ``pbias``), MY's gate filtered from NY at 16 kHz, A1's Miller
+       capacitor doubled with RZ halved (design notes, loop 1 through the
+       op-amps' bias).
+     - Fixed. Rows gm_a1, gm_a2 (at least 10 dB) and step_a1, step_a2 (at
+       most 15 %): 17.7 dB and 10.2 % at worst for loop 1, 25.1 dB and
+       2.3 % for loop 2.
+   * - RV8
+     - With code 011 and the tester on the pin, loop 1 had 39 degrees at
+       fast_hot.
+     - serious
+     - The changes of RV7 (A1's lower crossover in particular).
+     - Fixed. Rows pm_a1_pin and gm_a1_pin: 58.7 degrees and 29.1 dB at
+       fast_hot. pb_release_hold attempts 2 and 3 are in the design notes.
+   * - RV9
+     - MY 49 mV above vdsat at fast_hot, MPS 19 mV and MQC 76 mV at ff
+       with 3.0 V and 85 C, because MPD set PC 2.72 V below ``vdd``.
+     - degrades
+     - MY 128u/8u with NY and MPS 64u/8u, MPD 2u/8u.
+     - Fixed. The ``op`` bench prints every saturated device's margin;
+       row sat_margin, 121 mV at worst (slow_cold, A1's MB2).
+   * - RV10
+     - The ``idle`` bench solved to a state with R1 at 17.9 mV at
+       slow_cold, and one new-seed VBE reading of the ``trim`` bench
+       failed to solve.
+     - serious
+     - Every operating point is checked (both loops within 2 mV, R1 within
+       10 % of 2 kT/q ln 8) and solved again by a 400 us power-up
+       transient when it misses. ``idle`` starts from power-up every time.
+     - Fixed. ``idle`` at every corner and crossing (``make
+       crossings``); ``make tc-mismatch-seed2`` records 30 samples on a
+       second seed set.
+   * - RV11
+     - ``make macro`` stopped at once on a fresh clone, because the target
+       did not build the drawn blocks.
+     - breaks the README
+     - The target builds the layout and extraction first.
+     - Fixed. ``.ci/run`` runs ``make macro`` and then ``make test`` on
+       the clean clone.
+   * - RV12
+     - A loaded machine took a trim sample past its 10 minutes, while it
+       read the trim range that no mismatch row needs.
+     - degrades CI
+     - A mismatch sample skips the range (53 s against 75 s at tt), and
+       ``.ci/run`` prints every bench's run time.
+     - README, CI log.
+   * - RV13
+     - A1's ``inp`` ran beside ``f1`` (17.1 fF against 6.8 fF to
+       ``inn``); the ``offset`` bench took K from a resistor copy held at
+       fixed voltages.
+     - note
+     - A1's tracks reordered with a ``vss`` shield (``inp`` 146.6 fF and
+       ``inn`` 146.5 fF). K is read from the core's own operating point.
+     - Fixed. ``signoff/opamp_a1.toml`` passes; row offset_a1, offset_a2.
+
+Review of the changed core
+--------------------------
+
+The changes for RV7 to RV9 and the operating-point check were written into
+the plan and read by a reviewer who had only the specification and the
+changed plan, and who worked cases by hand and with small decks of the kit's
+devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DV1
+     - Code 100 puts the tester's 50 pF on ``b3`` (about 32 kohm), which
+       cuts loop 1's negative path above about 90 kHz: the loop is
+       unstable. Simulated: -46 degrees at fast_hot, and -39 degrees
+       before the changes.
+     - blocks the R1 readings
+     - A buffer between ``b3`` or ``b2`` and the pin.
+     - Open, listed in ``signoff/pending``; no row runs codes 100 and 101
+       yet.
+   * - DV2
+     - Code 101 (``b2``) costs loop 1 about 20 degrees. Simulated: 59
+       degrees at fast_hot.
+     - degrades
+     - As DV1.
+     - Open with DV1.
+   * - DV3
+     - The check of the operating points hides a second state instead of
+       explaining it, and the held sink at ``y`` could slow recovery after
+       a dip.
+     - note
+     - The state does not hold: a transient from it returns to running
+       within 100 us. The ``dips`` and ``low_state`` benches run with the
+       filters.
+     - Rows dip_recovery, dip_recovery_3v6, low_state_recovery.
+   * - DV4
+     - A 400 us power-up transient costs far more than the operating point.
+     - degrades CI
+     - It runs only when the check fails, and the bench says so in its
+       log. ``loop1`` hints the PB path so that no corner needs it.
+     - CI bench times.
+   * - DV5
+     - Loop 2 with the tester on ``vref`` (code 001).
+     - note
+     - The VREF path is 40u/0.5u, about 70 ohm, so the ``loop2`` bench's
+       60 pF case stands for it.
+     - Row pm_a2 (60 pF case 69.2 degrees at fast_hot).
+   * - DV6
+     - RNYF adds about 90 nV per root hertz to MY's gate, eight times MY's
+       own noise, 51 to 66 nV per root hertz at ``vref`` below 16 kHz.
+     - note
+     - Carried into the noise estimate of the model.
+     - Open with the model.
+
+The reviewer also checked and found sound the settling of the 16 kHz filters
+(no overshoot of VREF), the VREF and PB readings through the pin, MY's and
+MPD's new sizes at every corner and crossing, PB's range, the mismatch of MY
+against NY, PSRR and ripple paths, and the supply current.
