@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 .include $ROOT/benches/core_setup.spice
 
-* Test mux with the tester on the pin; en2 selects PB further down
+* Test mux with the tester on the pin; pb_on=1 selects PB
 xmux vref a1 pb b3 b2 atest en0 en1 en2 en3 en4 vdd 0 test_mux
 ren0 en0 0 1k
 ren1 en1 0 1k
@@ -19,36 +19,45 @@ ren2 sel_pb en2 1k
 rtester atest 0 10meg
 ctester atest 0 50p
 
-* Hint the PB path's gates and the pin in both states of en2. At slow_cold
+* Hint the PB path's gates and the pin in either state of en2. At slow_cold
 * the closed path with no hint solved to a state with R1 near 10 mV.
 .param pb_on=0
 .nodeset v(atest)={pb_on*(vdd-1.2)} v(xmux.g2)={(1-pb_on)*vdd} v(xmux.gc2)={pb_on*vdd}
++ v(xmux.d2)={pb_on*vdd} v(xmux.rp2)={pb_on*vdd} v(xmux.rb2)={(1-pb_on)*vdd} v(xmux.pq2)={vdd}
+vmode mode 0 {pb_on}
 
 
 .control
 set num_threads=1
 
-* Find the running state with the mux open
+* Find the running state, from a power-up transient when the node-set misses it
+* With PB selected the pin must also sit on PB.
 op
+let pb_mode = v(mode)
 let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
-let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
+let pin_err = pb_mode * abs(v(atest) - v(pb))
+let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
 if off_state > 0
-  echo "mux open: R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V; power-up transient instead"
+  echo "R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V, pin $&pin_err V from PB; power-up transient instead"
   optran 0 0 0 100n 400u 0
   op
   let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
   let r1_ratio = (v(b3) - v(b2)) / r1_ideal
   let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
-  let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
+  let pin_err = pb_mode * abs(v(atest) - v(pb))
+  let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
   if off_state > 0
-    echo "core is not running with the mux open: R1 at $&r1_ratio of 2 delta-VBE"
+    echo "core is not running: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB"
     quit
   end
 end
 let core_r1_v = v(b3) - v(b2)
+let pin_v = v(atest)
 echo "core_r1_v = $&core_r1_v"
+echo "pin_v = $&pin_v"
+set pb_selected = "$&pb_mode"
 
 * Break loop 1 at A1's output, loop 2 closed: voltage, then current injection
 * Margins of -1000 stand until each measure runs, so a lost crossing fails the row
@@ -85,6 +94,13 @@ let ugf_mhz = ugf_hz / 1e6
 echo "loop_gain_db = $&gain_dc_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_voltage_only_deg = $&pm_voltage"
+
+* With PB on the pin, print its margins and stop
+if $pb_selected > 0.5
+  echo "pm_pin_deg = $&pm"
+  echo "gain_margin_pin_db = $&gm"
+  quit
+end
 echo "pm_deg = $&pm"
 echo "gain_margin_db = $&gm"
 
@@ -93,7 +109,6 @@ echo "gain_margin_db = $&gm"
 * value is read 50 us after the step.
 alter @v.xcore.vos1[pulse] = [ 0 1m 5u 10n 10n 1 2 ]
 tran 20n 60u
-alter @v.xcore.vos1[pulse] = [ 0 0 5u 10n 10n 1 2 ]
 let diff_in = v(xcore.a2) - v(b3)
 let before = -1
 let peak = -1
@@ -108,55 +123,5 @@ if moved < 0.5m
 end
 let overshoot = 100 * (peak - after) / moved
 echo "overshoot_pct = $&overshoot"
-
-* Put PB on the test pin and find the running state again
-alterparam pb_on = 1
-reset
-op
-let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-let r1_ratio = (v(b3) - v(b2)) / r1_ideal
-let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
-let pin_err = abs(v(atest) - v(pb))
-let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
-if off_state > 0
-  echo "PB on the pin: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB; power-up transient instead"
-  optran 0 0 0 100n 400u 0
-  op
-  let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-  let r1_ratio = (v(b3) - v(b2)) / r1_ideal
-  let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
-  let pin_err = abs(v(atest) - v(pb))
-  let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
-  if off_state > 0
-    echo "core is not running with PB on the pin: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB"
-    quit
-  end
-end
-let pin_v = v(atest)
-echo "pin_v = $&pin_v"
-
-* Break loop 1 again with the tester's load on PB
-alter @v.xcore.vinj1[acmag]=1
-ac dec 40 10 100meg
-let tv = -v(xcore.pb_out) / v(pb)
-set voltage_plot = $curplot
-alter @v.xcore.vinj1[acmag]=0
-alter @i.xcore.iinj1[acmag]=1
-ac dec 40 10 100meg
-let iy = i(v.xcore.vinj1)
-let ti = iy / (1 - iy)
-let tv = {$voltage_plot}.tv
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_ph = 180 / pi * cph(loop)
-let ph_ugf = -1000
-let db_180 = 1000
-meas ac ugf_pin_hz when loop_db=0 fall=1
-meas ac ph_ugf find loop_ph when loop_db=0 fall=1
-meas ac db_180 find loop_db when loop_ph=-180 fall=1
-let pm_pin = 180 + ph_ugf
-let gm_pin = -db_180
-echo "pm_pin_deg = $&pm_pin"
-echo "gain_margin_pin_db = $&gm_pin"
 .endc
 .end

@@ -13,24 +13,9 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 # Devices that need not be saturated in the running core
 EXCLUDED_CELLS = {
     "trim_ladder": "the PMOS are trim switches, in triode when on and off otherwise",
+    "startup": "the running core holds the sense node near vdd, so the sense mirror and the discharge stack are in triode and the kick devices are off",
 }
 EXCLUDED = {
-    "startup": {
-        "XMS": "sources the sense node, which the running core holds near vdd, so in triode",
-        "XMSC": "cascode of XMS, in triode with it",
-        "XMD1": "long discharge stack of the sense node, in triode",
-        "XMD2": "long discharge stack of the sense node, in triode",
-        "XMD3": "long discharge stack of the sense node, in triode",
-        "XMD4": "long discharge stack of the sense node, in triode",
-        "XMD5": "long discharge stack of the sense node, in triode",
-        "XMD6": "long discharge stack of the sense node, in triode",
-        "XMD7": "long discharge stack of the sense node, in triode",
-        "XMIP": "kick inverter, off while sense is high",
-        "XMIN": "kick inverter, holds kick at vss in triode",
-        "XMK": "kick device on pb, off in the running core",
-        "XMKC": "kick device on pc, off in the running core",
-        "XMKA": "kick device on a2, off in the running core",
-    },
     "opamp_a1": {
         "XMYS2": "source side of a series stack that acts as one long sink, in triode",
         "XMYS3": "source side of a series stack that acts as one long sink, in triode",

@@ -408,6 +408,21 @@ long at fast_hot. Re-selecting PB within about 10 us of its release is a
 hazard of the present path as well: its gate is then still below ``vdd``, so
 MSW2 conducts from the precharged pin into PB.
 
+Attempt 2 of 3 is the loop-1 repair itself (design notes, loop 1 through the
+op-amps' bias): with the op-amps' bias and MY's gate filtered and A1's
+crossover halved, the ``codes`` bench reads 2.43 mV at fast_hot after the
+80 us hold and 0.96 to 1.00 mV after the settled hold at every corner
+(0.04 and 0.96 mV at slow_cold, 1.05 and 0.97 mV at tt; ``signoff sim
+signoff/jabtrim.toml codes --corner tt,slow_cold,fast_hot --samples 0``).
+The settled case improved by 0.7 mV, but the row still misses. Attempt 3
+added 3 pF to CPB (5 pF in all), so that the current step moves PB less. It
+read 2.23 mV at fast_hot after the 80 us hold and 0.92 mV after the settled
+hold, and cost loop 1 a degree with PB on the pin (57.6 against 58.7
+degrees), so it was not kept. The row stays listed in ``signoff/pending``
+after three attempts. The remaining move scales with the current that the
+follower still pushes into PB when it is released, so the fix left is a
+path that carries that current through the release without the pin.
+
 Offset bench solver
 -------------------
 
