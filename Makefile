@@ -9,6 +9,9 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
+# Commit named by the records written outside CI, read once when make starts
+RUN_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
 .PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch tc-mismatch-seed2 crossings clean
 all: netlist rtl
 
@@ -101,6 +104,7 @@ mismatch: netlist rtl layout extracted
 		tail -3 build/mismatch/$$bench.log; \
 	done
 	python3 benches/mismatch_report.py build/mismatch doc/mismatch.rst
+	printf '\nThe runs were made at commit %s.\n' "$(RUN_COMMIT)" >> doc/mismatch.rst
 
 # Run the 30 tc_mismatch samples on a second seed set and record them (outside CI)
 TC_SEED2_SAMPLES ?= 30
@@ -111,19 +115,26 @@ tc-mismatch-seed2: netlist rtl layout extracted
 	-signoff sim signoff/jabtrim.toml trim --corner tt --samples $(TC_SEED2_SAMPLES) --seed 2 -j $(TC_SEED2_CORES) --out $(TC_SEED2_RUNS) > $(TC_SEED2_RUNS).log 2>&1
 	tail -3 $(TC_SEED2_RUNS).log
 	python3 benches/tc_mismatch_record.py $(TC_SEED2_RUNS) $(TC_SEED2_SAMPLES) 2 doc/tc_mismatch_seed2.rst
+	printf '\nThe runs were made at commit %s.\n' "$(RUN_COMMIT)" >> doc/tc_mismatch_seed2.rst
 
-# Run each block's shortest bench once at the crossings of the ranges (outside CI)
+# Run each block's shortest bench once at the crossings of the ranges (outside CI), one crossing a core
 CROSSING_BENCHES := op offset loop1 loop2 psrr trim idle dips macro
 crossings: netlist rtl layout extracted
 	@mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do \
-		signoff sim signoff/jabtrim.toml $$bench --corner slow_cold --at vdd=3.6 --out build/crossings/run > build/crossings/$${bench}_slow_cold_3v6.log 2>&1; \
-		signoff sim signoff/jabtrim.toml $$bench --corner fast_hot --at vdd=3.0 --out build/crossings/run > build/crossings/$${bench}_fast_hot_3v0.log 2>&1; \
-		signoff sim benches/crossings.toml $$bench --corner ss_passives_fast --out build/crossings/run > build/crossings/$${bench}_ss_passives_fast.log 2>&1; \
-		signoff sim benches/crossings.toml $$bench --corner ff_passives_slow --out build/crossings/run > build/crossings/$${bench}_ff_passives_slow.log 2>&1; \
-		echo "crossings of $$bench done"; \
-	done
+	@rm -f build/crossings/*.log
+	for column in "signoff/jabtrim.toml slow_cold slow_cold_3v6 vdd=3.6" \
+	              "signoff/jabtrim.toml fast_hot fast_hot_3v0 vdd=3.0" \
+	              "benches/crossings.toml ss_passives_fast ss_passives_fast none" \
+	              "benches/crossings.toml ff_passives_slow ff_passives_slow none"; do \
+		set -- $$column; \
+		( if [ "$$4" = none ]; then at=""; else at="--at $$4"; fi; \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim $$1 $$bench --corner $$2 $$at -j 1 --out build/crossings/run_$$3 > build/crossings/$${bench}_$$3.log 2>&1; \
+			echo "crossing $$3 of $$bench done"; \
+		done ) & \
+	done; wait
 	python3 benches/crossings_report.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
+	printf '\nThe runs were made at commit %s.\n' "$(RUN_COMMIT)" >> doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -19,21 +19,24 @@ ren2 sel_pb en2 1k
 rtester atest 0 10meg
 ctester atest 0 50p
 
-* Hint the PB path's gates and the pin in either state of en2. At slow_cold
-* the closed path with no hint solved to a state with R1 near 10 mV.
+* Hint the PB path open and the pin at vss while en2 is low
 .param pb_on=0
-.nodeset v(atest)={pb_on*(vdd-1.2)} v(xmux.g2)={(1-pb_on)*vdd} v(xmux.gc2)={pb_on*vdd}
-+ v(xmux.d2)={pb_on*vdd} v(xmux.rp2)={pb_on*vdd} v(xmux.rb2)={(1-pb_on)*vdd} v(xmux.pq2)={vdd}
-vmode mode 0 {pb_on}
+.csparam pb_sel={pb_on}
+.nodeset v(atest)=0 v(xmux.g2)={vdd} v(xmux.gc2)=0
 
 
 .control
 set num_threads=1
 
 * Find the running state, from a power-up transient when the node-set misses it
-* With PB selected the pin must also sit on PB.
+* With PB on the pin every solve starts from power-up, because at slow_cold the
+* closed path solved to a state with R1 near 10 mV, and with the path's nodes
+* hinted as well the solver failed. The pin must then also sit on PB.
+if pb_sel > 0.5
+  optran 0 0 0 100n 400u 0
+end
 op
-let pb_mode = v(mode)
+let pb_mode = pb_sel
 let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))

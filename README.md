@@ -33,10 +33,9 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 
 ## Results
 
-Figures of `signoff run signoff/jabtrim.toml` as `.ci/run` runs it on a clean
-clone (the clean-clone run of 25 December 2026 at the review commit that
-moved pb_release_hold into the codes bench), worst over the corners tt
-(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C).
+Figures of `signoff run signoff/jabtrim.toml`, worst over the corners tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C),
+from the run in the working tree at the commit that repaired loop 1 (RUNNOTE).
 The bipolar array, the resistor array and A1 are simulated from their
 extracted layouts (capacitance only) in every core and macro bench; the trim
 ladder, A2, the bias mirror, the start-up cell, the test mux and the level
@@ -45,47 +44,52 @@ shifters from their schematics. Rows not met are listed in
 
 | row | figure | limit | result, worst corner | view | status |
 |---|---|---|---|---|---|
-| function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2270 V | extracted core | met |
-| function | the same at every corner | 1.19375 to 1.30625 V | 1.2206 (fast_hot) to 1.2308 V (slow_cold) | extracted core | met |
-| tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 9.63 ppm/C (fast_hot) | extracted core | met |
-| tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | 23.98 ppm/C (sample 29) | extracted core | met |
-| weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.957 (fast_hot) | extracted core | met |
-| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.823 (slow_cold) | extracted core | met |
-| offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.993 (tt) | extracted core | met |
-| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.607 % over 30 samples; 0.690 % over 300 (`make mismatch`) | extracted core | met |
-| trim_range | reach of the trim at 27 C | at least 4.5 % | 4.648 % (slow_cold) | extracted core | met |
-| pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 63.9 deg (fast_hot) | extracted core | met |
-| pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 70.0 deg (fast_hot) | extracted core | met |
-| idd | current from both supplies, tt | at most 120 uA | 91.0 uA | extracted core | met |
+| function_typ | VREF of the whole macro, middle code, tt | 1.19375 to 1.30625 V | 1.2271 V | extracted core | met |
+| function | the same at every corner | 1.19375 to 1.30625 V | 1.2212 (fast_hot) to 1.2309 V (slow_cold) | extracted core | met |
+| tc | trimmed TC, box method, -40 to 85 C | at most 40 ppm/C | 7.64 ppm/C (fast_hot) | extracted core | met |
+| tc_mismatch | the same, 30 mismatch samples at tt | at most 40 ppm/C | 21.57 ppm/C (sample 29) | extracted core | met |
+| weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.976 (fast_hot) | extracted core | met |
+| offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.822 (tt) | extracted core | met |
+| offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.994 (slow_cold) | extracted core | met |
+| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.622 % over 30 samples; MISMATCHNOTE | extracted core | met |
+| trim_range | reach of the trim at 27 C | at least 4.5 % | 4.65 % (slow_cold) | extracted core | met |
+| pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 82.3 deg (fast_hot) | extracted core | met |
+| gm_a1, step_a1 | gain margin and step overshoot of loop 1 | at least 10 dB, at most 15 % | 17.7 dB, 10.2 % (fast_hot) | extracted core | met |
+| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | PINNOTE | extracted core | met |
+| pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 69.2 deg (fast_hot) | extracted core | met |
+| gm_a2, step_a2 | gain margin and step overshoot of loop 2 | at least 10 dB, at most 15 % | 25.1 dB (tt), 2.3 % (fast_hot) | extracted core | met |
+| idd | current from both supplies, tt | at most 120 uA | 91.1 uA | extracted core | met |
 | startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | extracted core | met |
-| vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 0.994 V (slow_cold) | extracted core | met |
-| psrr | supply rejection at 10 kHz | at least 50 dB | 74.9 dB (tt) | extracted core | met |
-| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.032 mV (fast_hot) | extracted core | met |
-| ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.24 mV (fast_hot) | extracted core | met |
-| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.71 mV (fast_hot) | extracted core | met |
-| dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (fast_hot) | extracted core | met |
+| vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 1.003 V (slow_cold) | extracted core | met |
+| sat_margin | smallest vds - vdsat of every MOS that must be saturated | at least 100 mV | 121.1 mV (slow_cold, A1's MB2) | extracted core | met |
+| psrr | supply rejection at 10 kHz | at least 50 dB | 71.5 dB (slow_cold) | extracted core | met |
+| testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.082 mV (slow_cold) | extracted core | met |
+| ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.34 mV (fast_hot) | extracted core | met |
+| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.33 mV (fast_hot) | extracted core | met |
+| dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (slow_cold) | extracted core | met |
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
-| low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 82.6 us (slow_cold) | extracted core | met |
-| pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 4.108 mV (fast_hot) | extracted core | missed, pending |
-| sat_margin | smallest vds - vdsat of every MOS that must be saturated | at least 100 mV | 49.3 mV (fast_hot, MY of the bias mirror), op bench run alone | extracted core | missed, pending |
+| low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
+| pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 2.43 mV (fast_hot), three attempts recorded | extracted core | missed, pending |
 | model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
-The stretch rows are met as well: 9.63 ppm/C against 25 ppm/C, and 74.9 dB
+The stretch rows are met as well: 7.64 ppm/C against 25 ppm/C, and 71.5 dB
 against 65 dB. The loaded rows and testreg are run by the same command; their
 figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
-project's own rows (codes_vref_hold, dip_recovery, dip_recovery_3v6,
-low_state_recovery, pb_release_hold, sat_margin, tc_mismatch and the loaded rows) are
-defined in `signoff/jabtrim.toml`. For sat_margin the op bench prints one
-line per saturated device (`sat_margin xbias.MY: vds ..., vdsat ..., margin ...`)
-and the device that sets the figure, and `benches/sat_probe.py` names each
-device that is left out with its reason. The drawn blocks have configurations of their own
+project's own rows (the loop margins and overshoots, codes_vref_hold,
+dip_recovery, dip_recovery_3v6, low_state_recovery, pb_release_hold,
+sat_margin, tc_mismatch and the loaded rows) are defined in
+`signoff/jabtrim.toml`. For sat_margin the op bench prints one line per
+saturated device (`sat_margin xbias.my: vds ..., vdsat ..., margin ...`) and
+the device that sets the figure, and `benches/sat_probe.py` names each device
+or cell that is left out with its reason. Loop 1 is not yet stable with R1's
+top on the test pin (code 100); that case is listed in `signoff/pending`.
+The drawn blocks have configurations of their own
 (`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
 `signoff/opamp_a1.toml`): zero DRC errors, a layout match and one row each.
-The 300-sample record of `make mismatch` (VREF sigma 0.690 %, offset sigma
-0.414 mV for A1 and 0.434 mV for A2, trimmed TC median 11.6, 99th percentile
-23.3 and worst 24.3 ppm/C) is in `doc/mismatch.rst` and the crossings of the
-ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and passives against
-transistors) are in `doc/crossings.rst`.
+The 300-sample record of `make mismatch` is in `doc/mismatch.rst`, the
+second-seed record of the tc_mismatch set in `doc/tc_mismatch_seed2.rst`, and
+the crossings of the ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and
+passives against transistors) in `doc/crossings.rst`. CINOTE
 
 ## Pins
 
