@@ -100,7 +100,8 @@ alter @i.xcore.iinj2[acmag]=0
 alter @v.xcore.vos2[pulse] = [ 0 1m 5u 10n 10n 1 2 ]
 tran 20n 60u
 let diff_in = v(xcore.x) - v(a1)
-let before = -1
+* A measure that does not run leaves its start value, and the checks below stop the bench
+let before = 1
 let peak = -1
 let after = -1
 meas tran before avg diff_in from=3u to=5u
@@ -108,7 +109,11 @@ meas tran peak max diff_in from=5u to=60u
 meas tran after avg diff_in from=55u to=60u
 let moved = after - before
 if moved < 0.5m
-  echo "step did not reach A2's input: $&moved V"
+  echo "step not measured or did not reach A2's input: $&moved V"
+  quit
+end
+if peak < after
+  echo "peak of the step not measured"
   quit
 end
 let overshoot = 100 * (peak - after) / moved
