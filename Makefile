@@ -129,7 +129,7 @@ crossings: netlist rtl layout extracted
 		set -- $$column; \
 		( if [ "$$4" = none ]; then at=""; else at="--at $$4"; fi; \
 		for bench in $(CROSSING_BENCHES); do \
-			signoff sim $$1 $$bench --corner $$2 $$at -j 1 --out build/crossings/run_$$3 > build/crossings/$${bench}_$$3.log 2>&1; \
+			signoff sim $$1 $$bench --corner $$2 $$at --samples 0 -j 1 --out build/crossings/run_$$3 > build/crossings/$${bench}_$$3.log 2>&1; \
 			echo "crossing $$3 of $$bench done"; \
 		done ) & \
 	done; wait
