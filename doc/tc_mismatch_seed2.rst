@@ -17,100 +17,102 @@ procedure and swept from -40 to 85 C. The page is written by
      - Trimmed TC (ppm/C)
      - Code
    * - 20001
-     - 9.442
-     - 21
+     - 10.429
+     - 22
    * - 20002
-     - 8.755
+     - 7.509
      - 16
    * - 20003
-     - 18.454
-     - 19
+     - 11.003
+     - 20
    * - 20004
-     - 17.418
-     - 17
+     - 13.063
+     - 16
    * - 20005
-     - 12.045
+     - 9.732
      - 15
    * - 20006
-     - 8.621
-     - 15
-   * - 20007
-     - 11.673
-     - 13
-   * - 20008
-     - 8.382
-     - 17
-   * - 20009
-     - 8.701
-     - 13
-   * - 20010
-     - 17.613
+     - 9.805
      - 14
+   * - 20007
+     - 7.611
+     - 12
+   * - 20008
+     - 9.498
+     - 16
+   * - 20009
+     - 12.055
+     - 14
+   * - 20010
+     - 10.583
+     - 15
    * - 20011
-     - 19.013
+     - 16.796
      - 17
    * - 20012
-     - 13.080
+     - 10.155
      - 14
    * - 20013
-     - 11.281
-     - 12
+     - 9.513
+     - 13
    * - 20014
-     - 10.572
+     - 11.310
      - 15
    * - 20015
-     - 17.128
-     - 18
+     - 10.442
+     - 19
    * - 20016
-     - 11.636
+     - 8.499
      - 14
    * - 20017
-     - 12.407
-     - 15
+     - 8.226
+     - 14
    * - 20018
-     - 21.127
-     - 19
+     - 12.856
+     - 20
    * - 20019
-     - 9.890
+     - 10.177
      - 15
    * - 20020
-     - 9.673
-     - 16
+     - 10.166
+     - 17
    * - 20021
-     - 10.209
+     - 7.359
      - 14
    * - 20022
-     - 13.430
-     - 14
+     - 7.486
+     - 15
    * - 20023
-     - 8.373
+     - 7.814
      - 14
    * - 20024
-     - 9.993
-     - 16
+     - 8.712
+     - 15
    * - 20025
-     - 15.922
+     - 13.739
      - 16
    * - 20026
-     - 16.041
+     - 16.900
      - 18
    * - 20027
-     - 10.297
+     - 7.886
      - 17
    * - 20028
-     - 9.105
+     - 9.668
      - 15
    * - 20029
-     - 14.372
-     - 16
+     - 20.729
+     - 17
    * - 20030
-     - 9.127
-     - 16
+     - 9.387
+     - 15
 
 Summary
 -------
 
-Over the 30 samples that ran, the median trimmed TC is 11.46 ppm/C and the
-worst is 21.13 ppm/C (sample 20018, code 19), within the limit of 40 ppm/C.
+Over the 30 samples that ran, the median trimmed TC is 9.98 ppm/C and the
+worst is 20.73 ppm/C (sample 20029, code 17), within the limit of 40 ppm/C.
 
 Every one of the 30 samples ran and printed its TC and code.
+
+The runs were made at commit 25fb223.
