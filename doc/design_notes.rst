@@ -554,9 +554,10 @@ and 47 degrees with 4, 10 and 20 pF more in scratch runs), and a series
 resistor would drop the tester's 0.23 uA. With the changes of the previous
 section the loop keeps 58.7 degrees at fast_hot, 65.0 at tt and 69.0 at
 slow_cold with 29 dB of gain margin (rows pm_a1_pin and gm_a1_pin). The
-``loop1`` bench selects PB through the mux's own gate, hints the path's gates
-and the pin in each state of en2, and at slow_cold without the hint the
-closed path solved to a state with R1 near 10 mV.
+``loop1`` bench selects PB through the mux's own gate in a run of its own
+(``pb_on=1``), which starts from the power-up transient every time: at
+slow_cold the closed path solved to a state with R1 near 10 mV, and with the
+path's internal nodes hinted as well the solver failed.
 
 The same runs with the other codes found that R1's top on the pin (code 100)
 makes loop 1 unstable: -46 degrees and -9 dB at fast_hot, and -39 degrees

@@ -425,7 +425,10 @@ model is fitted to the core.
      - degrades CI
      - A mismatch sample skips the range (53 s against 75 s at tt), and
        ``.ci/run`` prints every bench's run time.
-     - README, CI log.
+     - Open. The clean-clone run took 40.7 minutes on 8 cores, and loop 1
+       at slow_cold 17 minutes of its 30, because its operating points go
+       through gmin stepping or the power-up transient. Listed in
+       ``signoff/pending`` (ci_time).
    * - RV13
      - A1's ``inp`` ran beside ``f1`` (17.1 fF against 6.8 fF to
        ``inn``); the ``offset`` bench took K from a resistor copy held at
@@ -480,8 +483,10 @@ devices.
      - A 400 us power-up transient costs far more than the operating point.
      - degrades CI
      - It runs only when the check fails, and the bench says so in its
-       log. ``loop1`` hints the PB path so that no corner needs it.
-     - CI bench times.
+       log. The ``loop1`` run with PB on the pin starts from power-up every
+       time, because at slow_cold the closed path solved to a false state.
+     - Open with RV12: that run took 14 minutes at slow_cold in the
+       clean-clone run.
    * - DV5
      - Loop 2 with the tester on ``vref`` (code 001).
      - note

@@ -35,7 +35,10 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 
 Figures of `signoff run signoff/jabtrim.toml`, worst over the corners tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C),
-from the run in the working tree at the commit that repaired loop 1 (RUNNOTE).
+from the clean-clone run of `.ci/run` on 26 December 2026 at the commit that
+added the second-seed record (`git clone`, then `CI=true HOME=$(mktemp -d)
+bash .ci/run`), which ended in SIGNOFF OPEN with only the rows of
+`signoff/pending` failing.
 The bipolar array, the resistor array and A1 are simulated from their
 extracted layouts (capacitance only) in every core and macro bench; the trim
 ladder, A2, the bias mirror, the start-up cell, the test mux and the level
@@ -51,11 +54,11 @@ shifters from their schematics. Rows not met are listed in
 | weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.976 (fast_hot) | extracted core | met |
 | offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.822 (tt) | extracted core | met |
 | offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.994 (slow_cold) | extracted core | met |
-| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.622 % over 30 samples; MISMATCHNOTE | extracted core | met |
+| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.622 % over 30 samples; 300 samples in `make mismatch` | extracted core | met |
 | trim_range | reach of the trim at 27 C | at least 4.5 % | 4.65 % (slow_cold) | extracted core | met |
 | pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 82.3 deg (fast_hot) | extracted core | met |
 | gm_a1, step_a1 | gain margin and step overshoot of loop 1 | at least 10 dB, at most 15 % | 17.7 dB, 10.2 % (fast_hot) | extracted core | met |
-| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | PINNOTE | extracted core | met |
+| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | 58.7 deg, 29.2 dB (fast_hot) | extracted core | met |
 | pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 69.2 deg (fast_hot) | extracted core | met |
 | gm_a2, step_a2 | gain margin and step overshoot of loop 2 | at least 10 dB, at most 15 % | 25.1 dB (tt), 2.3 % (fast_hot) | extracted core | met |
 | idd | current from both supplies, tt | at most 120 uA | 91.1 uA | extracted core | met |
@@ -89,7 +92,15 @@ The drawn blocks have configurations of their own
 The 300-sample record of `make mismatch` is in `doc/mismatch.rst`, the
 second-seed record of the tc_mismatch set in `doc/tc_mismatch_seed2.rst`, and
 the crossings of the ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and
-passives against transistors) in `doc/crossings.rst`. CINOTE
+passives against transistors) in `doc/crossings.rst`.
+
+That clean-clone run took 40.7 minutes on 8 cores, against the 20 minutes
+that CI aims at, while two record runs of the project at the lowest
+priority shared the machine. The longest benches were loop 1 at slow_cold
+(17 minutes with the mux open, 14 with PB on the pin), where every
+operating point goes through gmin stepping or the power-up transient, and
+codes (13 to 14 minutes a corner). `.ci/run` prints every bench's run time at
+its end. The excess is listed in `signoff/pending`.
 
 ## Pins
 
