@@ -24,22 +24,22 @@ by the production procedure (VREF and VBE read through the test pin at
      - Value
      - Target
    * - VREF sigma before trim (300 samples)
-     - 8.48 mV, 0.690 %
+     - 8.55 mV, 0.697 %
      - 0.75 % (specification 1.5 %)
    * - A1 input offset sigma (300 samples)
-     - 0.414 mV
+     - 0.418 mV
      - 0.5 mV
    * - A2 input offset sigma (300 samples)
      - 0.434 mV
      - 0.5 mV
    * - Trimmed TC, median (300 parts)
-     - 11.60 ppm/C
+     - 10.36 ppm/C
      -
    * - Trimmed TC, 99th percentile
-     - 23.25 ppm/C
+     - 21.97 ppm/C
      - 25 ppm/C
    * - Trimmed TC, worst part
-     - 24.28 ppm/C
+     - 23.75 ppm/C
      - 40 ppm/C
    * - Parts over 40 ppm/C, over 25 ppm/C
      - 0, 0
@@ -51,4 +51,11 @@ by the production procedure (VREF and VBE read through the test pin at
 Failures
 --------
 
-Every sample of the three benches ran and printed its figures.
+- ``trim`` tt_sample_52: no log
+- ``trim`` tt_sample_53: no log
+
+The runs were made at commit e12732b.
+Samples 52 and 53 of the trim bench ran past its 10-minute time-out while the
+record shared the machine with a clean-clone CI run at higher priority, and
+signoff stopped them. This paragraph and the commit line were added below the
+script's output.
