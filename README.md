@@ -54,7 +54,7 @@ shifters from their schematics. Rows not met are listed in
 | weighting | voltage across R3 over delta-VBE | 3.9 to 4.1 | 3.976 (fast_hot) | extracted core | met |
 | offset_a1 | VREF per volt at A1's input over K+1 | at most 1 | 0.822 (tt) | extracted core | met |
 | offset_a2 | VREF per volt at A2's input over K+1 | at most 1 | 0.994 (slow_cold) | extracted core | met |
-| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.622 % over 30 samples; 300 samples in `make mismatch` | extracted core | met |
+| vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.622 % over 30 samples; 0.697 % over 300 (`make mismatch`) | extracted core | met |
 | trim_range | reach of the trim at 27 C | at least 4.5 % | 4.65 % (slow_cold) | extracted core | met |
 | pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 82.3 deg (fast_hot) | extracted core | met |
 | gm_a1, step_a1 | gain margin and step overshoot of loop 1 | at least 10 dB, at most 15 % | 17.7 dB, 10.2 % (fast_hot) | extracted core | met |
