@@ -29,6 +29,7 @@ ctester atest 0 50p
 set num_threads=1
 
 * Find the running state, from a power-up transient when the node-set misses it
+* The state counts as off until its check computes, so a failed solve stops the bench.
 * With PB on the pin every solve starts from power-up, because at slow_cold the
 * closed path solved to a state with R1 near 10 mV, and with the path's nodes
 * hinted as well the solver failed. The pin must then also sit on PB.
@@ -41,6 +42,7 @@ let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
 let pin_err = pb_mode * abs(v(atest) - v(pb))
+let off_state = 1
 let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
 if off_state > 0
   echo "R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V, pin $&pin_err V from PB; power-up transient instead"
@@ -50,6 +52,7 @@ if off_state > 0
   let r1_ratio = (v(b3) - v(b2)) / r1_ideal
   let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
   let pin_err = pb_mode * abs(v(atest) - v(pb))
+  let off_state = 1
   let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
   if off_state > 0
     echo "core is not running: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB"

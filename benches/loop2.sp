@@ -17,10 +17,12 @@ iload vref 0 2u
 set num_threads=1
 
 * Find the running state, from a power-up transient when the node-set misses it
+* The state counts as off until its check computes, so a failed solve stops the bench.
 op
 let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
+let off_state = 1
 let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
 if off_state > 0
   echo "R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V; power-up transient instead"
@@ -29,6 +31,7 @@ if off_state > 0
   let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
   let r1_ratio = (v(b3) - v(b2)) / r1_ideal
   let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
+  let off_state = 1
   let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
   if off_state > 0
     echo "core is not running: R1 at $&r1_ratio of 2 delta-VBE"
