@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 # Commit named by the records written outside CI, read once when make starts
 RUN_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch tc-mismatch-seed2 crossings clean
+.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch tc-mismatch-seed2 crossings datasheet clean
 all: netlist rtl
 
 netlist: $(NETLISTS) build/benches/core_probe.spice build/benches/sat_probe.spice
@@ -135,6 +135,21 @@ crossings: netlist rtl layout extracted
 	done; wait
 	python3 benches/crossings_report.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 	printf '\nThe runs were made at commit %s.\n' "$(RUN_COMMIT)" >> doc/crossings.rst
+
+# Run the datasheet's curves at their corners and draw them (outside CI, about 15 minutes on 6 cores)
+DATASHEET_RUNS := build/datasheet
+DATASHEET_CURVES := trim:tt trim:slow_cold trim:fast_hot psrr:tt startup:tt model:tt
+DRAWN := $(basename $(notdir $(LAYOUTS)))
+datasheet: netlist rtl layout extracted
+	@rm -rf $(DATASHEET_RUNS)
+	@mkdir -p $(DATASHEET_RUNS)
+	for run in $(DATASHEET_CURVES); do \
+		bench=$${run%%:*}; corner=$${run#*:}; \
+		signoff sim signoff/jabtrim.toml $$bench --corner $$corner --samples 0 -j 1 --out $(DATASHEET_RUNS)/$${bench}_$$corner > $(DATASHEET_RUNS)/$${bench}_$$corner.log 2>&1 & \
+	done; wait
+	tail -n 2 $(DATASHEET_RUNS)/*.log
+	python3 doc/curves.py $(DATASHEET_RUNS) doc/tc_mismatch_seed2.rst doc/images
+	for cell in $(DRAWN); do python3 layout/plot_layout.py build/gds/$$cell.gds doc/images/$$cell.png; done
 
 clean:
 	rm -rf build

@@ -45,5 +45,8 @@ ac dec 20 100 10meg
 let rej = -db(v(vref))
 meas ac psrr_10k_db find rej at=10k
 meas ac psrr_1meg_db find rej at=1meg
+
+* Write the curve for the datasheet
+wrdata psrr_curve.txt rej
 .endc
 .end

@@ -31,6 +31,9 @@ set num_threads=1
 save v(vref) v(vdd) v(xdut.a1) v(xdut.xcore.a2) v(xdut.b2) v(xdut.xcore.b1) v(xdut.xcore.e5) v(xdut.en0) v(xdut.t4)
 tran 0.2u 2.1m 0 1u uic
 
+* Write the ramp for the datasheet
+wrdata startup_wave.txt v(vdd) v(vref)
+
 * Largest collector-emitter voltage of the stack devices over the run
 let vce_q1 = vecmax(v(xdut.xcore.a2) - v(xdut.a1))
 let vce_q2 = vecmax(v(xdut.a1))

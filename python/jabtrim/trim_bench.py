@@ -327,6 +327,13 @@ echo "vbe_v = $&vbe"
     print(f"step_mv = {step * 1e3:.4f}")
 
 
+def write_sweep(path, code, temps, volts):
+    """Write the trimmed sweep for the datasheet's curves."""
+    lines = [f"# code {code}", "temp_c,vref_v"]
+    lines += [f"{t:g},{v:.7f}" for t, v in zip(temps, volts)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def mismatch_sample():
     """True in a mismatch sample, where signoff sets the sample's seed; the nominal run leaves it empty."""
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
@@ -354,6 +361,7 @@ def main(argv=None):
     print(f"sweeping -40 to 85 C at code {code}", flush=True)
     temps, volts = sweep(folder, code)
     v_nominal = volts[SWEEP_TEMPS.index(TRIM_TEMP_C)]
+    write_sweep(folder / "trimmed_sweep.csv", code, temps, volts)
     print(f"vref_trimmed_v = {v_nominal:.6f}")
     print(f"tc_ppm = {trim.box_tc_ppm(temps, volts, v_nominal):.3f}")
 
