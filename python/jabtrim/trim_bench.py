@@ -106,8 +106,8 @@ def state_names(suffix=""):
     return [f"core_a1_input_v{suffix}", f"core_a2_input_v{suffix}", f"core_r1_v{suffix}"]
 
 
-def run_running(folder, name, make_deck, names, suffixes=("",)):
-    """Figures of a deck of operating points at 27 C, each checked for the running state.
+def run_running(folder, name, make_deck, names, suffixes=("",), temp_c=TRIM_TEMP_C):
+    """Figures of a deck of operating points at temp_c, 27 C unless given, each checked for the running state.
 
     The deck is run first with ngspice's own operating point. When any point
     misses the running state or fails to solve, it is run again with every
@@ -125,7 +125,7 @@ def run_running(folder, name, make_deck, names, suffixes=("",)):
         else:
             problems = []
             for suffix in suffixes:
-                found = running_problem(*(figures[check] for check in state_names(suffix)), TRIM_TEMP_C)
+                found = running_problem(*(figures[check] for check in state_names(suffix)), temp_c)
                 if found:
                     problems.append(f"{suffix.strip('_') or 'op'}: {found}")
             problem = "; ".join(problems)
