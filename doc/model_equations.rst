@@ -215,3 +215,84 @@ power law between the analysis points and checked against ngspice's own
 total within 2 %. The bench sums the contributions of every rppd instance of
 the core and stops if they are zero, so that resistors without noise cannot
 pass unseen.
+
+Results
+-------
+
+The figures below come from
+
+::
+
+    signoff sim signoff/jabtrim.toml model --corner C --samples 0 -j 1 --out build/runs/model_C
+
+at C = tt, slow_cold and fast_hot, at commit d32405f, on the extracted
+bipolar array, resistor array and A1 and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Model against the core, largest difference (``vref_err_mv``)
+     - 0.025 mV
+     - 0.017 mV
+     - 0.025 mV
+   * - Code picked on the core and on the model
+     - 16, 16
+     - 13, 13
+     - 18, 18
+   * - Trimmed TC of the core and of the model at that code
+     - 7.03, 7.01 ppm/C
+     - 7.29, 7.27 ppm/C
+     - 7.64, 7.63 ppm/C
+   * - Model parts at most 40 ppm/C (``trim_yield_pct``)
+     - 100 %
+     - 100 %
+     - 100 %
+   * - Model parts at most 25 ppm/C
+     - 99.6 %
+     - 99.6 %
+     - 99.6 %
+   * - Trimmed TC of 500 parts, median, 99th percentile, worst
+     - 10.10, 22.15, 27.60 ppm/C
+     - 9.90, 20.67, 32.99 ppm/C
+     - 10.27, 21.92, 29.34 ppm/C
+   * - VREF sigma before trim
+     - 0.654 %
+     - 0.651 %
+     - 0.655 %
+   * - A1 and A2 offset sigma at 27 C
+     - 0.418, 0.430 mV
+     - 0.420, 0.432 mV
+     - 0.416, 0.429 mV
+   * - Gains of A1's and A2's offsets to VREF
+     - -2.503, 3.026
+     - -2.451, 2.983
+     - -2.537, 3.055
+   * - Output noise at 1 kHz and 10 kHz, estimate from ``.noise``
+     - 492, 233 nV/rtHz
+     - 414, 205 nV/rtHz
+     - 553, 249 nV/rtHz
+   * - Output noise from 10 Hz to 100 kHz, estimate from ``.noise``
+     - 66.1 uV
+     - 55.8 uV
+     - 74.9 uV
+   * - Share of the rppd resistors in the noise power at 1 kHz and 10 kHz
+     - 3.5, 14.0 %
+     - 4.1, 14.6 %
+     - 3.0, 13.6 %
+   * - Run time of the bench
+     - 80 s
+     - 121 s
+     - 85 s
+
+The slow_cold and tt runs shared the machine with each other and with other
+simulations. Against the 300-sample transistor record at tt (Mismatch
+record), the model gives a median of 10.10 ppm/C for 10.36, a 99th
+percentile of 22.15 ppm/C for 21.97, offset sigmas of 0.418 and 0.430 mV for
+0.418 and 0.434 mV, and a VREF sigma of 0.654 % for 0.697 %. The worst of
+500 model parts, 27.60 ppm/C, lies above the worst of 298 transistor parts,
+23.75 ppm/C, as a larger set should.

@@ -73,7 +73,14 @@ shifters from their schematics. Rows not met are listed in
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
 | pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 2.43 mV (fast_hot), three attempts recorded | extracted core | missed, pending |
-| model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
+| model | largest difference between the model's VREF and the core's, -40 to 85 C at the trimmed code and at the 27 C reading | at most 2 mV | 0.025 mV (fast_hot) | model against extracted core | met |
+| trim_yield | share of 500 model parts, trimmed by the production procedure, at most 40 ppm/C | at least 99 % | 100 % at every corner (99.6 % at most 25 ppm/C) | model | met |
+| flow_* | register flow | | not built | | open |
+
+The model and trim_yield rows come from `signoff sim signoff/jabtrim.toml
+model` at the three corners, run after the clean-clone run at commit d32405f.
+`doc/model_equations.rst` describes the error model, its block runs and
+these runs.
 
 The stretch rows are met as well: 7.64 ppm/C against 25 ppm/C, and 71.5 dB
 against 65 dB. The loaded rows and testreg are run by the same command; their
@@ -161,7 +168,7 @@ more in the trimmed box from -40 to 85 C.
 
 You need the project's sign-off command `signoff`, with ngspice 45, xschem,
 Icarus Verilog, Magic, KLayout's Python module and Python 3 with pytest,
-and the IHP SG13G2 kit under
+numpy and scipy, and the IHP SG13G2 kit under
 `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN failed only on the rows listed in `signoff/pending`.
 
@@ -187,5 +194,5 @@ per bench and corner, from the run folders under `build/signoff/`
 | `rtl/` | test register and its co-simulation wrapper |
 | `benches/` | sign-off benches; `benches/blocks/` holds each leaf's own bench (`make block-NAME`), `benches/checks/` the check of the loop measurement (`make loop-method`) |
 | `layout/` | Magic scripts of the drawn blocks (`make layout`), the project's layout rule check (`make rules`) and the plot script of `doc/images/` |
-| `python/jabtrim/` | trim procedure and the trim bench |
-| `doc/` | design review, design notes, and the mismatch, second-seed and crossing records (`make mismatch`, `make tc-mismatch-seed2`, `make crossings`, outside CI) |
+| `python/jabtrim/` | trim procedure, the trim bench, the error model (`model.py`) and its bench (`model_bench.py`) |
+| `doc/` | design review, design notes, the error model's equations, and the mismatch, second-seed and crossing records (`make mismatch`, `make tc-mismatch-seed2`, `make crossings`, outside CI) |
