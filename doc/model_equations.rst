@@ -71,6 +71,31 @@ every device at its block current, the core reduces to the textbook form
    V_{REF} = \left(1 + \frac{R_4}{R_5}\right) V_{BE} + 4 K \Delta V_{BE},
    \qquad \Delta V_{BE} = \frac{a_2 - b_2}{2}, \qquad x - y = 4 \Delta V_{BE}
 
+The code keeps these names:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Symbol
+     - Name in ``model.py``
+   * - :math:`V_k`, :math:`S_k`, :math:`I_0`, :math:`A_k`
+     - ``vbe[k]``, ``vbe_slope[k]``, ``block_current``, ``area[k]``
+   * - :math:`I_B`, :math:`I_A`, :math:`I_5`
+     - ``unit_current``, ``stack_a_current``, ``q5_current``
+   * - :math:`m_A`, :math:`m_Y`
+     - ``mirror_a``, ``mirror_y``
+   * - :math:`V_{os1}`, :math:`V_{os2}`
+     - ``offset_a1``, ``offset_a2``
+   * - :math:`a_1`, :math:`a_2`, :math:`b_2`, :math:`e_5`, :math:`x`, :math:`y`, :math:`V_{REF}`
+     - ``a1``, ``a2``, ``b2``, ``e5``, ``x``, ``y``, ``vref``
+   * - :math:`R_1` to :math:`R_5`, :math:`R_{4f}`, :math:`R_L`
+     - ``r1`` to ``r5``, ``r4_fixed``, ``ladder``
+   * - :math:`K`, :math:`\Delta V_{BE}`
+     - ``k_ratio``, ``delta_vbe``
+   * - :math:`G_1`, :math:`G_2`, :math:`r`
+     - ``gain_a1``, ``gain_a2``, ``junction_resistance``
+
 Offset gains
 ------------
 

@@ -588,11 +588,13 @@ def amplifier_block(folder, header, netlist, targets):
         "let unit = v(unit)",
         "wrdata amplifiers.txt " + " ".join(names),
     ]
+    probes = {name: f"v({name})" for name in ("b3", "b3_target", "pb", "out1", "inp1", "inn1", "inp2", "inn2", "unit")}
+    probes.update(ma="i(vma)", my="i(vmy)")
     spot_lines = []
     for index, temp in enumerate(model.SPREAD_TEMPS):
         spot_lines += [f"option temp={temp:g}", "op"]
-        for check in ("b3", "b3_target", "pb", "out1", "inp1", "inn1", "inp2", "inn2", "unit"):
-            spot_lines += [f"let probe = v({check})", f'echo "spot{index}_{check} = $&probe"']
+        for name, expression in probes.items():
+            spot_lines += [f"let probe = {expression}", f'echo "spot{index}_{name} = $&probe"']
         for device in [*legs, *amplifiers["a1"], *amplifiers["a2"]]:
             tag = f"spot{index}_{device['path'].replace('.', '_')}"
             spot_lines += [f"let probe = abs(@{device['path']}[gm])", f'echo "{tag}_gm = $&probe"',
@@ -647,8 +649,7 @@ set wr_vecnames
 
     spot_names = ["gain_a1", "gain_a2"]
     for index in range(len(model.SPREAD_TEMPS)):
-        spot_names += [f"spot{index}_{check}" for check in
-                       ("b3", "b3_target", "pb", "out1", "inp1", "inn1", "inp2", "inn2", "unit")]
+        spot_names += [f"spot{index}_{name}" for name in probes]
         for device in [*legs, *amplifiers["a1"], *amplifiers["a2"]]:
             tag = f"spot{index}_{device['path'].replace('.', '_')}"
             spot_names += [f"{tag}_gm", f"{tag}_ids"]
@@ -656,12 +657,11 @@ set wr_vecnames
             spot_names += [f"spot{index}_{name}_sense_{i}" for i in range(len(amplifiers[name]))]
     spots = read_figures(log, spot_names)
     for index, temp in enumerate(model.SPREAD_TEMPS):
-        value = {check: np.array([spots[f"spot{index}_{check}"]]) for check in
-                 ("b3", "b3_target", "pb", "out1", "inp1", "inn1", "inp2", "inn2", "unit")}
+        value = {name: np.array([spots[f"spot{index}_{name}"]]) for name in probes}
         block_problem({
-            "b3": value["b3"], "b3_target": value["b3_target"], "unit": value["unit"],
+            **value,
             "offset_a1": value["inn1"] - value["inp1"], "offset_a2": value["inn2"] - value["inp2"],
-            "out1_error": value["out1"] - value["pb"], "ma": np.ones(1), "my": np.ones(1),
+            "out1_error": value["out1"] - value["pb"],
         }, f"the operating point at {temp:g} C")
     return table, spots, amplifiers, legs
 
