@@ -583,3 +583,23 @@ voltage: in scratch runs 3u left MA 88 mV at slow_cold and 4u 17 mV. The
 ``op`` bench prints the margin of every device that must be saturated
 (row sat_margin): 121.1 mV at slow_cold (A1's MB2), 153.1 mV at tt and
 134.0 mV at fast_hot and at fast_hot with 3.0 V (MY).
+
+Error model inputs
+------------------
+
+The ``model`` bench reads each op-amp's offset and each device's transfer to
+it from block runs, and these are microvolts. With the project's relative
+tolerance of 1e-4, two operating points of the A1 block that differed by a
+0.1 nA and a 1 nA injection across one device gave transfers of 8.8e4 and
+2.7e4 V/A, where the small-signal transfer is 3.7e4 V/A. With a tolerance of
+1e-6 the 1 nA step gave 3.7e4 V/A (scratch runs at tt). The block runs of the
+model bench therefore solve with ``reltol=1e-6``, and the transfers come from
+``.noise`` at 1 mHz, which is exact at the operating point. The core runs
+keep 1e-4, which moves VREF by far less than the 2 mV of the ``model`` row.
+
+The kit draws the rppd mismatch numbers ``nsmm_rsh``, ``nsmm_w`` and
+``nsmm_l`` as ``gauss(1, 1, 1)``, with mean 1, so every unit of a mismatch
+sample sits one sigma away from nominal. Units of one size shift together
+and their ratios keep, but the ladder's 0.5 um strips shift by about 0.5 %
+against the array's 1 um units. The model draws the resistors the same way,
+so that its parts match the transistor samples.
