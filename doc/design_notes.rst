@@ -600,6 +600,7 @@ keep 1e-4, which moves VREF by far less than the 2 mV of the ``model`` row.
 The kit draws the rppd mismatch numbers ``nsmm_rsh``, ``nsmm_w`` and
 ``nsmm_l`` as ``gauss(1, 1, 1)``, with mean 1, so every unit of a mismatch
 sample sits one sigma away from nominal. Units of one size shift together
-and their ratios keep, but the ladder's 0.5 um strips shift by about 0.5 %
-against the array's 1 um units. The model draws the resistors the same way,
-so that its parts match the transistor samples.
+and their ratios keep, but the ladder's 0.5 um strips sit 0.48 % high and
+the array's 1 um units 0.16 % high (the kit's parameters, as the model bench
+reads them). The model draws the resistors the same way, so that its parts
+match the transistor samples.
