@@ -18,6 +18,7 @@ rsel3 sel3 0 1k
 rsel4 sel4 0 1k
 
 * Middle trim code, tester load, vref load
+.include $ROOT/benches/static_trim.spice
 .include $ROOT/benches/macro_setup.spice
 .include $ROOT/benches/klu.spice
 .include $ROOT/benches/macro_nodeset.spice

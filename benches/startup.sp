@@ -21,8 +21,13 @@ xbs1 sel1 sel1_src vddd 0 sg13g2_buf_1
 xbs2 sel2 sel2_src vddd 0 sg13g2_buf_1
 xbs3 sel3 sel3_src vddd 0 sg13g2_buf_1
 xbs4 sel4 sel4_src vddd 0 sg13g2_buf_1
+xbt0 trim0 trim0_src vddd 0 sg13g2_buf_1
+xbt1 trim1 trim1_src vddd 0 sg13g2_buf_1
+xbt2 trim2 trim2_src vddd 0 sg13g2_buf_1
+xbt3 trim3 trim3_src vddd 0 sg13g2_buf_1
+xbt4 trim4 trim4_src vddd 0 sg13g2_buf_1
 
-* Middle trim code, tester load, vref load
+* Tester load, vref load
 .include $ROOT/benches/macro_setup.spice
 .include $ROOT/benches/klu.spice
 

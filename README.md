@@ -116,11 +116,26 @@ its end. The excess is listed in `signoff/pending`.
 
 ## Test port
 
-The tester shifts a 3-bit code into the register at rising `tck` while
-`tld` is low, most significant bit first, and the code takes effect at a
-rising `tck` with `tld` high. `trst_n` low opens every gate.
+The test register holds a 9-bit frame. The tester shifts it in at rising
+`tck` (up to 10 MHz) while `tld` is low, and the frame takes effect at a
+rising `tck` with `tld` high. `tdo` is the last bit of the shift stage.
+`trst_n` low clears both stages at once, which opens every gate and releases
+the override.
 
-| code | atest | settling |
+| shift order | frame bits | field | function |
+|---|---|---|---|
+| 1 to 3 | [8:6] | mux code | test mux code, most significant bit first |
+| 4 | [5] | `trim_en` | 1: the override code drives the trim ladder; 0: the static `trim[4:0]` pins do |
+| 5 to 9 | [4:0] | override code | trim code while `trim_en` is 1, most significant bit first |
+
+While `trim_en` is 0 the static pins pass through the register without
+`tck`. A load keeps the mux code and `trim_en` in the shift stage and puts
+the trim code in force there (the override code, or the static pins), so
+the next frame that you shift in reads back every field on `tdo`, first bit
+first. For example, `001010000` puts VREF on the pin with the static pins in
+force, and `001110000` does the same through the override at the middle code.
+
+| mux code | atest | settling |
 |---|---|---|
 | 000, 110, 111 | open | |
 | 001 | VREF | 20 us |
