@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 # Commit named by the records written outside CI, read once when make starts
 RUN_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all netlist rtl layout extracted rules test pytest signoff macro blocks loop-method mismatch tc-mismatch-seed2 crossings clean
+.PHONY: all netlist rtl layout extracted rules test pytest signoff macro flow blocks loop-method mismatch tc-mismatch-seed2 crossings clean
 all: netlist rtl
 
 netlist: $(NETLISTS) build/benches/core_probe.spice build/benches/sat_probe.spice
@@ -66,6 +66,10 @@ build/benches/sat_probe.spice: benches/sat_probe.py spice/bandgap_core.spice ben
 # Whole macro at the typical corner
 macro: netlist rtl layout extracted
 	signoff sim signoff/jabtrim.toml macro --corner tt
+
+# Route the test register through the stock OpenROAD flow and time it (outside CI, in build/flow)
+flow:
+	bash benches/flow/run.sh
 
 # Unit tests of the trim procedure and its readers
 pytest:

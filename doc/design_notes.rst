@@ -151,6 +151,33 @@ unknown outputs. The register's flops reset on the falling edge of
 benches now start ``trst_n`` unknown and assert it a nanosecond later, as a
 power-up does.
 
+Trim code at the co-simulation's operating point
+------------------------------------------------
+
+Once the static trim pins reached the macro through the register, the
+``macro`` bench started with VREF at 1.165 V and still read 0.2 mV low when
+the first code was loaded. ngspice's ``d_cosim`` holds every output of the
+co-simulated register at 0 until the first time step, so the operating point
+saw trim code 00000 instead of the pins' 10000. The co-simulation wrapper now
+sends ``trim[4]`` inverted and the decks invert it back, so the operating
+point starts at the middle code and the bench reads 1.2271 V at tt again
+(``signoff sim signoff/jabtrim.toml macro --corner tt``).
+
+Register pins beside the power ring
+-----------------------------------
+
+The first run of the register through the stock flow left one Metal3 spacing
+marker between ``tck`` and VDD on the right edge, and detailed routing spent
+nearly three minutes on it. The flow's ring sits at the die edge, and on the
+left and right sides its via stacks down to the Metal1 rails leave no room
+for a Metal3 pin. The pins are now placed on the top and bottom edges only,
+and routing takes about ten seconds.
+
+The flow's own DRC deck flags the global density rules of Activ, GatPoly and
+every metal on the unfilled register. These rules hold for the chip after its
+fill, so the ``flow`` bench checks the GDS with the kit's deck, main and extra
+rules, without them.
+
 Operating points that depend on netlist order
 ---------------------------------------------
 
