@@ -25,6 +25,8 @@ module test_register (
     // Shift while tld is low
     // An update also loads the trim code then in force into the shift stage,
     // so that the next frame reads the static pins back when the override is off.
+    // The pins are sampled without a synchroniser, because they are static while
+    // a frame is loaded.
     always_ff @(posedge tck or negedge trst_n) begin
         if (!trst_n)
             shift <= '0;
