@@ -583,3 +583,97 @@ voltage: in scratch runs 3u left MA 88 mV at slow_cold and 4u 17 mV. The
 ``op`` bench prints the margin of every device that must be saturated
 (row sat_margin): 121.1 mV at slow_cold (A1's MB2), 153.1 mV at tt and
 134.0 mV at fast_hot and at fast_hot with 3.0 V (MY).
+
+Level shifters held their state without vddd
+--------------------------------------------
+
+With ``vddd`` lost while ``vdd`` stayed up, each shifter kept its last
+state, because MN3 and MN4 hold the latch once both inputs are low. A
+selected mux gate then stayed closed, with PB or A1's output on the test
+pin, and the trim code stayed where it was until ``vdd`` was cycled. Only a
+power-up with ``vddd`` absent gave the defined state. A shifter that draws
+no current while ``vddd`` is up cannot see it go, because every node then
+sits at a rail and a falling input only turns off devices that carry no
+current, so the fix must spend a little current.
+
+Each shifter now has a detector of its own. MD, an NMOS with its gate on
+``vddd``, holds the node ``lost`` low against a pull-up of four 0.3u/50u
+PMOS in series, whose gates are on ``vddd`` and which are fed through the
+diode MPD. When ``vddd`` falls below the level at which MD carries the
+pull-up's current, ``lost`` rises and MNF pulls ``x`` low, so the latch
+returns to its power-up state: mux open and trim at 10000. The diode takes a
+threshold off the pull-up, so that it carries a few nA with ``vddd`` up and
+tens of nA once ``vddd`` has gone. A single 0.3u/200u PMOS in place of the
+four stopped the solver.
+
+The ``vddd_loss`` bench sets every shifter against its power-up state,
+loses ``vddd`` in 1 us, over 1 ms and in 1 us to 0.5 V where it stops, and
+reads the outputs 100 us later (row vddd_loss). It also holds ``vddd`` at
+1.08 V (row vddd_present_hold) and brings it back with ``trst_n`` low and
+the register's flops tipped to power up at 1 (row vddd_return_gates). The
+old shifter left every output 3.3 V from its power-up state and five mux
+gates closed in a scratch run of the same bench at tt. The table gives the
+``vddd`` level at which ``lost`` crosses half the supply on the bench's
+1 ms fall and 1 ms rise, the margin of the higher one below 1.08 V (row
+vddd_detect_margin), the level at which an input that follows ``vddd``
+first writes the latch (scratch runs, 2 ms rise), and the highest level an
+unknown register output reaches on a 1 us rise before its reset holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 14 16 14
+
+   * - Corner
+     - Fall (V)
+     - Rise (V)
+     - Margin (mV)
+     - Latch written (V)
+     - Unknown (V)
+   * - tt
+     - 0.692
+     - 0.715
+     - 365
+     - 0.93
+     - 0.52
+   * - slow_cold
+     - 0.721
+     - 0.778
+     - 302
+     - 0.97
+     - 0.67
+   * - fast_hot
+     - 0.652
+     - 0.672
+     - 408
+     - 0.89
+     - 0.34
+   * - slow_cold, 3.6 V
+     - 0.812
+     - 0.829
+     - 251
+     - 1.03
+     - 0.67
+   * - fast_hot, 3.0 V
+     - 0.577
+     - 0.605
+     - 475
+     - 0.82
+     - 0.34
+
+The detector lets go at least 0.19 V below the level at which an input can
+write the latch, so it never holds the latch against a valid input, and an
+unknown register output is back at 0 before either level. No mux gate
+closes while ``vddd`` returns, and no enable rises by more than 3 uV. After a
+1 us fall the mux gates and trim bits open within 1.5 us at fast_hot,
+1.7 us at tt and 4.5 us at slow_cold. The pull-up draws 3.0 nA per shifter
+at tt with ``vddd`` at 1.2 V (4.3 nA at 1.08 V), 0.4 nA at slow_cold and
+7.7 nA at fast_hot (11.5 nA at 1.08 V), so the ten shifters add about
+30 nA to the idle current at tt, and ``idle`` still reads 91.1 uA. The figures are from
+``signoff sim`` of ``vddd_loss``, ``idle``, ``startup`` and ``macro`` at
+the commit that added the detector, with run folders under
+``build/runs/``.
+
+The shifters cannot tell a random register state from a loaded one. If
+``trst_n`` is let go before ``vddd`` is up, the register's flops can come
+up with two enables set, and both gates close once ``vddd`` passes about
+0.9 V. Hold ``trst_n`` low until ``vddd`` is up.

@@ -85,3 +85,46 @@ C {lab_pin.sym} 1480 1500 0 0 {name=p50 lab=x}
 C {lab_pin.sym} 1520 1530 0 0 {name=p51 lab=vss}
 C {lab_pin.sym} 1520 1500 0 0 {name=p52 lab=vss}
 T {MNOB} 1545 1490 0 0 0.2 0.2 {}
+T {Loss detector, resets the latch while vddd is below about 0.7 V} 0 1630 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MPD l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 0 {name=p53 lab=pu}
+C {lab_pin.sym} -20 2000 0 0 {name=p54 lab=pu}
+C {lab_pin.sym} 20 1970 0 0 {name=p55 lab=vdd}
+C {lab_pin.sym} 20 2000 0 0 {name=p56 lab=vdd}
+T {MPD: 0.3u/40u diode, takes a threshold off the pull-up's source} 45 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2000 0 0 {name=MPL1 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2030 0 0 {name=p57 lab=pl1}
+C {lab_pin.sym} 480 2000 0 0 {name=p58 lab=vddd}
+C {lab_pin.sym} 520 1970 0 0 {name=p59 lab=pu}
+C {lab_pin.sym} 520 2000 0 0 {name=p60 lab=vdd}
+T {MPL1: 0.3u/50u, four in series pass a few nA with vddd up and tens of nA once it has gone} 545 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2250 0 0 {name=MPL2 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2280 0 0 {name=p69 lab=pl2}
+C {lab_pin.sym} 480 2250 0 0 {name=p70 lab=vddd}
+C {lab_pin.sym} 520 2220 0 0 {name=p71 lab=pl1}
+C {lab_pin.sym} 520 2250 0 0 {name=p72 lab=vdd}
+T {MPL2: as MPL1} 545 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2500 0 0 {name=MPL3 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2530 0 0 {name=p73 lab=pl3}
+C {lab_pin.sym} 480 2500 0 0 {name=p74 lab=vddd}
+C {lab_pin.sym} 520 2470 0 0 {name=p75 lab=pl2}
+C {lab_pin.sym} 520 2500 0 0 {name=p76 lab=vdd}
+T {MPL3: as MPL1} 545 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2750 0 0 {name=MPL4 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2780 0 0 {name=p77 lab=lost}
+C {lab_pin.sym} 480 2750 0 0 {name=p78 lab=vddd}
+C {lab_pin.sym} 520 2720 0 0 {name=p79 lab=pl3}
+C {lab_pin.sym} 520 2750 0 0 {name=p80 lab=vdd}
+T {MPL4: as MPL1 (one 200u device stopped the solver)} 545 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2000 0 0 {name=MD l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=p61 lab=lost}
+C {lab_pin.sym} 980 2000 0 0 {name=p62 lab=vddd}
+C {lab_pin.sym} 1020 2030 0 0 {name=p63 lab=vss}
+C {lab_pin.sym} 1020 2000 0 0 {name=p64 lab=vss}
+T {MD: 0.3u/20u, outweighs the pull-up from 0.65 to 0.78 V of vddd} 1045 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2000 0 0 {name=MNF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1970 0 0 {name=p65 lab=x}
+C {lab_pin.sym} 1480 2000 0 0 {name=p66 lab=lost}
+C {lab_pin.sym} 1520 2030 0 0 {name=p67 lab=vss}
+C {lab_pin.sym} 1520 2000 0 0 {name=p68 lab=vss}
+T {MNF: pulls x low against MP2 while lost is high} 1545 1990 0 0 0.2 0.2 {}

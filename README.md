@@ -72,6 +72,10 @@ shifters from their schematics. Rows not met are listed in
 | dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (slow_cold) | extracted core | met |
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
+| vddd_loss | shifter outputs against their power-up state 100 us after `vddd` falls (1 us, 1 ms, 1 us to 0.5 V) | at most 300 mV | 0.0002 mV (fast_hot) | schematic shifters | met |
+| vddd_present_hold | shifter outputs against the loaded state with `vddd` up, down to 1.08 V | at most 300 mV | 0.0001 mV (fast_hot) | schematic shifters | met |
+| vddd_return_gates | mux gates closed at once while `vddd` returns with `trst_n` low | at most 1 | 0 | schematic shifters | met |
+| vddd_detect_margin | 1.08 V less the `vddd` level at which the shifters' loss detector switches | at least 100 mV | 302 mV (slow_cold) | schematic shifters | met |
 | pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 2.43 mV (fast_hot), three attempts recorded | extracted core | missed, pending |
 | model, trim_yield, flow_* | model, trim yield, register flow | | not built | | open |
 
@@ -80,9 +84,12 @@ against 65 dB. The loaded rows and testreg are run by the same command; their
 figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
 project's own rows (the loop margins and overshoots, codes_vref_hold,
 dip_recovery, dip_recovery_3v6, low_state_recovery, pb_release_hold,
-sat_margin, tc_mismatch and the loaded rows) are defined in
-`signoff/jabtrim.toml`. For sat_margin the op bench prints one line per
-saturated device (`sat_margin xbias.my: vds ..., vdsat ..., margin ...`) and
+sat_margin, tc_mismatch, the four `vddd` rows and the loaded rows) are
+defined in `signoff/jabtrim.toml`. The four `vddd` rows were added after
+that run, and their figures are from `signoff sim` of the `vddd_loss` bench
+at each corner at the commit that added the shifters' loss detector. For
+sat_margin the op bench prints one line per saturated device
+(`sat_margin xbias.my: vds ..., vdsat ..., margin ...`) and
 the device that sets the figure, and `benches/sat_probe.py` names each device
 or cell that is left out with its reason. Loop 1 is not yet stable with R1's
 top on the test pin (code 100); that case is listed in `signoff/pending`.
@@ -107,7 +114,7 @@ its end. The excess is listed in `signoff/pending`.
 | pin | direction | domain | function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
-| vddd | supply | 1.08 to 1.32 V | register and shifter inputs; may arrive after `vdd` |
+| vddd | supply | 1.08 to 1.32 V | register and shifter inputs; may arrive after `vdd` and go away while `vdd` stays up |
 | vref | output | analog | reference; load at most 10 pF and 2 uA |
 | atest | output | analog | test pin, read into 10 Mohm and 50 pF |
 | trim[4:0] | input | vddd | static trim code, 10000 with `vddd` absent |
@@ -137,6 +144,13 @@ gate then follow their node from there, so a1, PB, b3 and b2 never give or
 take more than about 1 uA and VREF holds while they are read. A VREF select charges the pin at about 7 uA and moves `vref` by up to
 20 mV for about 15 us. The settling times come from the `test_mux` block
 bench (`make block-test_mux`) and the dip of `vref` from the `macro` bench.
+
+When `vddd` falls below 0.65 to 0.78 V (over the corners) while `vdd` stays
+up, every level shifter returns within 5 us to its power-up state, so the
+gates open and the trim goes to 10000. Hold `trst_n` low until `vddd` is
+back. The shifters follow the register again once `vddd` is above about
+0.9 V, and a register that comes up without its reset can set two enables.
+The figures come from the `vddd_loss` bench.
 
 ## Trim procedure
 
