@@ -73,8 +73,9 @@ def read_startup(path):
 
 
 def read_model_tcs(path):
-    rows = read_columns(path, 2)
-    return [row[1] for row in rows]
+    """Trimmed TCs of the model's draws, from rows of draw, code and TC."""
+    rows = read_columns(path, 3)
+    return [row[2] for row in rows]
 
 
 def read_record_tcs(path):
@@ -125,7 +126,7 @@ def plot_trimmed_vref(sweeps, path):
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (mV)")
     axes.set_title("VREF after trim, extracted core")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="center right")
     save(pyplot, figure, path)
 
 

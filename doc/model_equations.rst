@@ -1,5 +1,5 @@
-Error model
-===========
+Model
+-----
 
 The error model computes VREF of the core from its blocks. It solves the
 core's own DC equations with the junction voltages, resistors, mirror ratios
@@ -9,7 +9,7 @@ production trim on 500 parts. The code is ``python/jabtrim/model.py`` and
 uses the names below. The bench is ``python/jabtrim/model_bench.py``.
 
 Core equations
---------------
+~~~~~~~~~~~~~~
 
 Each npn13G2 device k (Q1 to Q5) has the junction voltage
 
@@ -97,7 +97,7 @@ The code keeps these names:
      - ``gain_a1``, ``gain_a2``, ``junction_resistance``
 
 Offset gains
-------------
+~~~~~~~~~~~~
 
 Each op-amp's offset moves the stack currents, and both stacks' junctions
 follow, so its gain to VREF is not a plain resistor ratio. With
@@ -120,7 +120,7 @@ of each offset (``vref_gain_a1``, ``vref_gain_a2``), and their ratio to
 reaches VREF through :math:`G_2 - G_1`, which is why Q2 leads the spread.
 
 Block runs
-----------
+~~~~~~~~~~
 
 Every parameter comes from a run of the block alone at the corner, through
 the corner's header and netlist, from -40 to 85 C in 5 C steps, and the model
@@ -156,7 +156,7 @@ port is 0.3 V higher, so its port voltages are those of the typical corner
 at every corner.
 
 Mismatch
---------
+~~~~~~~~
 
 The spreads come from the kit's mismatch parameters, read from its model
 files, and from the block runs. Nothing is typed in.
@@ -207,7 +207,7 @@ draws are independent. An offset between the three temperatures is the
 quadratic through them.
 
 Trim on the model
------------------
+~~~~~~~~~~~~~~~~~
 
 Each of the 500 parts, drawn with seed 1, is trimmed by the procedure of
 ``python/jabtrim/trim.py``. VREF and VBE (``a1``) are read at 27 C and the
@@ -220,7 +220,7 @@ worst TC, the codes and the sigma of VREF before trim, and writes each part's
 code and TC to ``trimmed_tc.csv`` in its run folder.
 
 Agreement with the transistors
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench reads the core itself at 27 C and the middle code, picks the code
 by the same procedure, and sweeps the core from -40 to 85 C at that code,
@@ -230,7 +230,7 @@ on the core's own ``vref`` and ``a1``, where the test pin would add at most
 core over the sweep and at the reading, against 2 mV (``model`` row).
 
 Noise
------
+~~~~~
 
 The output noise density comes from ``.noise`` of the core at the corner's
 temperature and the middle code, with the sparse solver, because KLU breaks
@@ -242,7 +242,7 @@ the core and stops if they are zero, so that resistors without noise cannot
 pass unseen.
 
 Results
--------
+~~~~~~~
 
 The figures below come from
 
