@@ -39,7 +39,11 @@ the trim ladder at the middle code 16, the same state as at power-up. Each
 shifter has its own loss detector, which counts ``vddd`` as absent below
 0.58 to 0.83 V over the corners and supply crossings, at least 250 mV below
 the 1.08 V minimum, and it draws about 3 nA per shifter while ``vddd`` is up.
-Hold ``trst_n`` low until ``vddd`` is back (see `Test port`_).
+Hold ``trst_n`` low until ``vddd`` is back (see `Test port`_). Keep
+``vddd`` at 1.08 V or above while the reference is in use, because the trim
+pins are on ``vddd``: a dip below the detector's level for a few
+microseconds sets the trim to the middle code for its length, and a part
+trimmed far from the middle steps by up to 58 mV.
 
 Pins
 ----
@@ -88,7 +92,10 @@ The test register holds a 9-bit frame. Shift it in at rising ``tck`` (up to
 10 MHz) while ``tld`` is low, then give one rising ``tck`` with ``tld`` high,
 and the frame takes effect. ``tdo`` is the last bit of the shift stage.
 ``trst_n`` low clears both stages at once, which opens every gate and
-releases the override.
+releases the override. ``tdo`` changes after the rising ``tck`` that samples
+``tdi``, so sample it on the falling edge. In the application, where the
+test port is not used, tie ``trst_n`` low: the mux then stays open and the
+static pins set the trim.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +159,10 @@ pin at about 7 uA and moves ``vref`` by up to 20 mV for about 15 us, so
 read VREF 20 us after the load or later. The settling times come from the
 ``test_mux`` block bench and the dip of ``vref`` from the ``macro`` bench.
 
-Hold ``trst_n`` low while ``vddd`` comes up or returns. The register's flops
-come up in an unknown state, and a state with two enables set would join
-two nodes once ``vddd`` passes about 0.9 V.
+Hold ``trst_n`` low while ``vddd`` comes up or returns. The register has no
+power-on reset of its own, and its flops come up in an unknown state: one
+with two enables set would join two nodes, and one with the override set
+would move the trim, once ``vddd`` passes about 0.9 V.
 
 Trim procedure
 --------------

@@ -498,9 +498,93 @@ devices.
        own noise, 51 to 66 nV per root hertz at ``vref`` below 16 kHz.
      - note
      - Carried into the noise estimate of the model.
-     - Open with the model.
+     - The ``model`` bench's ``.noise`` of the core contains it: 492, 414
+       and 553 nV per root hertz at 1 kHz at tt, slow_cold and fast_hot
+       (estimates, runs of the model bench at d32405f).
 
 The reviewer also checked and found sound the settling of the 16 kHz filters
 (no overshoot of VREF), the VREF and PB readings through the pin, MY's and
 MPD's new sizes at every corner and crossing, PB's range, the mismatch of MY
 against NY, PSRR and ripple paths, and the supply current.
+
+Review of the level shifters and the full register
+--------------------------------------------------
+
+The loss detector of the level shifters and the full test register were
+written into the plan, with the shifter's netlist and the register's code,
+and read by a reviewer who had only the specification and the changed plan.
+The reviewer ran the cell at the five corners and crossings and at sf and fs
+skews, and the register in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - LR1
+     - A dip of ``vddd`` that the register survives now sets the trim to the
+       middle code for the length of the dip: 1.08 V to 0.75 V for 5 us at
+       ss with 3.6 V pulls every trim bit that was 1 for 3.9 us. A part
+       trimmed to 00000 steps by about 58 mV.
+     - degrades
+     - Kept. The specification's trim pins are on ``vddd``, and a part
+       that loses ``vddd`` must return to its power-up state, trim at the
+       middle code. The datasheet says that ``vddd`` must not fall below
+       1.08 V while the reference is in use.
+     - Documented in the datasheet.
+   * - LR2
+     - With ``vddd`` stopped part way after a loss, the detector holds the
+       latch against an input that is still high: 8.7 to 13.2 uA per
+       shifter at 0.65 to 0.80 V, up to 124 uA per shifter at 1.0 V on the
+       way back.
+     - degrades
+     - An NMOS in series with the input devices, opened while the
+       detector fires.
+     - In repair (see the design notes of the shifter).
+   * - LR3
+     - The register has no power-on reset. With ``trst_n`` high while
+       ``vddd`` returns, the flops can come up with two enables set, or with
+       the override on at any code.
+     - degrades
+     - ``trst_n`` must be held low while ``vddd`` comes up, and tied low in
+       the application, where the register is not used. A reset of its own
+       on ``vddd`` would be a new block.
+     - Documented in the datasheet; ``vddd_return_gates`` row with
+       ``trst_n`` low.
+   * - LR4
+     - Changing the mux code from one gate to another overlaps the two
+       shifter outputs by 8 to 41 ns.
+     - note
+     - None needed. A mux gate opens within 60 ns and closes over about
+       5 us, so two gates are never closed at once.
+     - Row codes_vref_hold, which loads the codes one after another.
+   * - LR5
+     - MD, MPD and MPL1 to MPL4 are longer than the 10 um that the kit's
+       hv models state. Segments of 10 um move the thresholds by a few mV.
+     - note
+     - Series segments of at most 10 um.
+     - In repair (see the design notes of the shifter).
+   * - LR6
+     - ``tdo`` changes at the rising ``tck`` that samples ``tdi``.
+     - note
+     - The datasheet tells you to sample ``tdo`` on the falling edge.
+     - Documented in the datasheet.
+   * - LR7
+     - A reset test that holds ``trst_n`` low from time zero leaves every
+       output unknown in Icarus, because the flops wake only on its edge.
+     - note
+     - The reset test starts ``trst_n`` unknown and then drives it low.
+     - ``testreg_reset`` row.
+
+The reviewer also checked and found sound the detector's thresholds and
+write levels at every corner (the thinnest write margin is 56 mV, about
+6 sigma, at ss with 3.6 V over 20 mismatch draws), its standing current with
+``vddd`` up (0.4 to 10 nA per shifter), a fast loss (reset within 2.5 us),
+``vdd`` ramps with ``vddd`` absent or present, glitch immunity to input
+pulses up to 5 ns, and the register's shift, load, decode, read-back and
+reset. The test mux's response to the overlap of LR4, the flow's netlist,
+a floating ``vddd`` and the layout were not checked.
