@@ -11,7 +11,9 @@ vdd vdd 0 pwl(0 0 100u {vdd}
 + 650u {vdd} 651u 1.0 671u 1.0 672u {vdd}
 + 900u {vdd} 901u 0 906u 0 907u {vdd}
 + 1150u {vdd} 1151u 0 1251u 0 1252u {vdd})
-vddd vddd 0 {vddd}
+* vddd rises with vdd. Held at its level from the first instant under uic,
+* it stopped the run at 1 ns once the shifters had their loss detectors.
+vddd vddd 0 pwl(0 0 100u {vddd})
 
 * Register held in reset, so every mux gate is open
 rsel0 sel0 0 1k

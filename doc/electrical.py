@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import statistics
 import sys
 from pathlib import Path
 
@@ -14,8 +15,11 @@ ROWS = [
     ("function", "Reference voltage, middle code", "no load", CORE),
     ("function_loaded", "Reference voltage, middle code", "10 pF and 2 uA on vref", CORE),
     ("tc", "Temperature coefficient after trim", "box method, -40 to 85 C", CORE),
-    ("tc_mismatch", "Temperature coefficient after trim, 30 mismatch samples", "tt", CORE),
+    ("tc_mismatch", "Temperature coefficient after trim, 30 mismatch samples", "tt, typical is the median", CORE),
     ("vref_sigma", "VREF sigma before trim", "30 mismatch samples, tt", CORE),
+    ("weighting", "Voltage across R3 over delta-VBE", "", CORE),
+    ("offset_a1", "Gain of A1's offset to VREF over K+1", "", CORE),
+    ("offset_a2", "Gain of A2's offset to VREF over K+1", "", CORE),
     ("trim_range", "Trim reach", "27 C", CORE),
     ("idd", "Supply current, vdd and vddd", "", CORE),
     ("psrr", "Supply rejection", "10 kHz", CORE),
@@ -58,10 +62,21 @@ def corner_of(where):
 
 
 def summarise(entries):
-    """Smallest, typical and largest value of a row; typical is the tt value when there is one."""
+    """Smallest, typical and largest value of a row.
+
+    Typical is the tt value, or the median of a row's mismatch samples. A
+    ratio is given in percent.
+    """
     numbers = [value for _, value, _, _ in entries]
-    typical = [value for where, value, _, _ in entries if where == "tt"]
-    return min(numbers), (typical[0] if len(typical) == 1 else None), max(numbers), entries[0][2]
+    unit = entries[0][2]
+    typical = [value for where, value, _, _ in entries if where.split(",")[0] == "tt"]
+    samples = sorted(value for where, value, _, _ in entries if " sample " in f" {where} ")
+    if samples:
+        typical = [statistics.median(samples)]
+    low, middle, high = min(numbers), (typical[0] if len(typical) == 1 else None), max(numbers)
+    if unit == "ratio":
+        return low * 100, (None if middle is None else middle * 100), high * 100, "%"
+    return low, middle, high, unit
 
 
 def number(value):

@@ -105,3 +105,19 @@ def test_electrical_table_refuses_garbled_value(tmp_path):
     path.write_text("row,where,value,unit,netlist\npsrr,tt,n/a,dB,extracted\n")
     with pytest.raises(SystemExit):
         electrical.read_values(path)
+
+
+def test_electrical_sample_rows_and_ratios(tmp_path):
+    print("a mismatch row is typical at its median, and a ratio is given in percent")
+    path = tmp_path / "values.csv"
+    path.write_text(
+        "row,where,value,unit,netlist\n"
+        "tc_mismatch,tt sample 1,8.0,ppm/C,schematic\n"
+        "tc_mismatch,tt sample 2,20.0,ppm/C,schematic\n"
+        "tc_mismatch,tt sample 3,12.0,ppm/C,schematic\n"
+        'vref_sigma,"tt, sigma/mean of 30 samples",0.0062,ratio,schematic\n'
+    )
+    values = electrical.read_values(path)
+    assert electrical.summarise(values["tc_mismatch"]) == (8.0, 12.0, 20.0, "ppm/C")
+    low, typical, high, unit = electrical.summarise(values["vref_sigma"])
+    assert unit == "%" and abs(typical - 0.62) < 1e-9 and low == high == typical
