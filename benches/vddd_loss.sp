@@ -89,7 +89,10 @@ cen4 en4 0 50f
 .control
 set num_threads=1
 echo "running vdd up, vddd up, at 1.08 V, lost fast, slowly and to 0.5 V, and back"
-tran 0.1u 3.5m 0 0.5u
+
+* Cap the step at 0.2 us. With 0.5 us the flops stopped the solver at
+* slow_cold once vddd had fallen to 0.5 V.
+tran 0.1u 3.5m 0 0.2u
 let half = vdd_v / 2
 
 * Closed mux gates and the highest mux enable at each moment

@@ -72,10 +72,10 @@ shifters from their schematics. Rows not met are listed in
 | dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (slow_cold) | extracted core | met |
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
-| vddd_loss | shifter outputs against their power-up state 100 us after `vddd` falls (1 us, 1 ms, 1 us to 0.5 V) | at most 300 mV | 0.0002 mV (fast_hot) | schematic shifters | met |
-| vddd_present_hold | shifter outputs against the loaded state with `vddd` up, down to 1.08 V | at most 300 mV | 0.0001 mV (fast_hot) | schematic shifters | met |
-| vddd_return_gates | mux gates closed at once while `vddd` returns with `trst_n` low | at most 1 | 0 | schematic shifters | met |
-| vddd_detect_margin | 1.08 V less the `vddd` level at which the shifters' loss detector switches | at least 100 mV | 302 mV (slow_cold) | schematic shifters | met |
+| vddd_loss | shifter outputs against their power-up state 100 us after `vddd` falls (1 us, 1 ms, 1 us to 0.5 V) | at most 300 mV | 0.0002 mV (fast_hot) | schematic shifters, 10 um segments | met |
+| vddd_present_hold | shifter outputs against the loaded state with `vddd` up, down to 1.08 V | at most 300 mV | 0.0001 mV (fast_hot) | schematic shifters, 10 um segments | met |
+| vddd_return_gates | mux gates closed at once while `vddd` returns with `trst_n` low | at most 1 | 0 | schematic shifters, 10 um segments | met |
+| vddd_detect_margin | 1.08 V less the `vddd` level at which the shifters' loss detector switches | at least 100 mV | 308 mV (slow_cold), 260 mV at slow_cold with 3.6 V | schematic shifters, 10 um segments | met |
 | pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 2.43 mV (fast_hot), three attempts recorded | extracted core | missed, pending |
 | model | largest difference between the model's VREF and the core's, -40 to 85 C at the trimmed code and at the 27 C reading | at most 2 mV | 0.025 mV (fast_hot) | model against extracted core | met |
 | trim_yield | share of 500 model parts, trimmed by the production procedure, at most 40 ppm/C | at least 99 % | 100 % at every corner (99.6 % at most 25 ppm/C) | model | met |
@@ -94,7 +94,11 @@ dip_recovery, dip_recovery_3v6, low_state_recovery, pb_release_hold,
 sat_margin, tc_mismatch, the four `vddd` rows and the loaded rows) are
 defined in `signoff/jabtrim.toml`. The four `vddd` rows were added after
 that run, and their figures are from `signoff sim` of the `vddd_loss` bench
-at each corner at the commit that added the shifters' loss detector. For
+at each corner and at the crossings (slow_cold with 3.6 V, fast_hot with
+3.0 V), at the commit that cut the detector's devices into 10 um segments
+(run folders `build/runs/lr5_vddd_loss_*`). A shifter still draws a
+standing current while `vddd` is held part way after a loss (design notes,
+"Level shifters held their state without vddd"). For
 sat_margin the op bench prints one line per saturated device
 (`sat_margin xbias.my: vds ..., vdsat ..., margin ...`) and
 the device that sets the figure, and `benches/sat_probe.py` names each device
