@@ -544,7 +544,12 @@ skews, and the register in Icarus.
      - degrades
      - An NMOS in series with the input devices, opened while the
        detector fires.
-     - In repair (see the design notes of the shifter).
+     - Open, listed in ``signoff/pending``. The series NMOS cut the holds at
+       0.7 and 0.9 V to 20 nA or less, but with ``vddd`` held in 10 mV
+       steps the latch still sits half-way near its write level and draws
+       157 to 311 uA per shifter, as the cell did before (scratch runs, see
+       the design notes). The levels lie below the 1.08 V of the
+       specification.
    * - LR3
      - The register has no power-on reset. With ``trst_n`` high while
        ``vddd`` returns, the flops can come up with two enables set, or with
@@ -567,7 +572,9 @@ skews, and the register in Icarus.
        hv models state. Segments of 10 um move the thresholds by a few mV.
      - note
      - Series segments of at most 10 um.
-     - In repair (see the design notes of the shifter).
+     - Repaired: every long device is a chain of 0.3u/10u segments, and
+       the detector's levels moved by 5 to 10 mV (``vddd_loss`` at the five
+       corners and crossings, commit f412108).
    * - LR6
      - ``tdo`` changes at the rising ``tck`` that samples ``tdi``.
      - note
