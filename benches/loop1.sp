@@ -8,20 +8,22 @@ vdd vdd 0 {vdd}
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 .include $ROOT/benches/core_setup.spice
 
-* Test mux with the tester on the pin; pb_on=1 selects PB
+* Test mux with the tester on the pin; code 3 selects PB, 4 b3 and 5 b2
 xmux vref a1 pb b3 b2 atest en0 en1 en2 en3 en4 vdd 0 test_mux
 ren0 en0 0 1k
 ren1 en1 0 1k
-ren3 en3 0 1k
-ren4 en4 0 1k
-ven2 sel_pb 0 dc {pb_on*vdd}
+ven2 sel_pb 0 dc {vdd*(code==3)}
 ren2 sel_pb en2 1k
+ven3 sel_b3 0 dc {vdd*(code==4)}
+ren3 sel_b3 en3 1k
+ven4 sel_b2 0 dc {vdd*(code==5)}
+ren4 sel_b2 en4 1k
 rtester atest 0 10meg
 ctester atest 0 50p
 
 * Hint the PB path open and the pin at vss while en2 is low
-.param pb_on=0
-.csparam pb_sel={pb_on}
+.param code=0
+.csparam code_sel={code}
 .nodeset v(atest)=0 v(xmux.g2)={vdd} v(xmux.gc2)=0
 
 
@@ -32,30 +34,36 @@ set num_threads=1
 * The state counts as off until its check computes, so a failed solve stops the bench.
 * With PB on the pin every solve starts from power-up, because at slow_cold the
 * closed path solved to a state with R1 near 10 mV, and with the path's nodes
-* hinted as well the solver failed. The pin must then also sit on PB.
-if pb_sel > 0.5
+* hinted as well the solver failed. The pin must then also sit on its node,
+* within 100 mV for R1's ends, which the mux's 300 kohm and the tester's
+* 10 Mohm read up to 4.2 % low. The checks take the code from the const plot,
+* because the fallback's op plot holds none of the first plot's vectors.
+if code_sel = 3
   optran 0 0 0 100n 400u 0
 end
 op
-let pb_mode = pb_sel
 let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
 let r1_ratio = (v(b3) - v(b2)) / r1_ideal
 let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
-let pin_err = pb_mode * abs(v(atest) - v(pb))
+let pin_node = (code_sel eq 3) * v(pb) + (code_sel eq 4) * v(b3) + (code_sel eq 5) * v(b2)
+let pin_err = (code_sel gt 2) * abs(v(atest) - pin_node)
+let pin_limit = 10m + 90m * (code_sel gt 3)
 let off_state = 1
-let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
+let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt pin_limit)
 if off_state > 0
-  echo "R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V, pin $&pin_err V from PB; power-up transient instead"
+  echo "R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V, pin $&pin_err V from its node; power-up transient instead"
   optran 0 0 0 100n 400u 0
   op
   let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
   let r1_ratio = (v(b3) - v(b2)) / r1_ideal
   let loop_err = abs(v(xcore.a2) - v(b3)) + abs(v(xcore.x) - v(a1))
-  let pin_err = pb_mode * abs(v(atest) - v(pb))
+  let pin_node = (code_sel eq 3) * v(pb) + (code_sel eq 4) * v(b3) + (code_sel eq 5) * v(b2)
+  let pin_err = (code_sel gt 2) * abs(v(atest) - pin_node)
+  let pin_limit = 10m + 90m * (code_sel gt 3)
   let off_state = 1
-  let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt 10m)
+  let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m) + (pin_err gt pin_limit)
   if off_state > 0
-    echo "core is not running: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from PB"
+    echo "core is not running: R1 at $&r1_ratio of 2 delta-VBE, pin $&pin_err V from its node"
     quit
   end
 end
@@ -63,7 +71,10 @@ let core_r1_v = v(b3) - v(b2)
 let pin_v = v(atest)
 echo "core_r1_v = $&core_r1_v"
 echo "pin_v = $&pin_v"
-set pb_selected = "$&pb_mode"
+if code_sel > 3
+  let pin_read_mv = 1e3 * (v(atest) - pin_node)
+  echo "pin_read_mv = $&pin_read_mv"
+end
 
 * Break loop 1 at A1's output, loop 2 closed: voltage, then current injection
 * Margins of -1000 stand until each measure runs, so a lost crossing fails the row
@@ -101,10 +112,20 @@ echo "loop_gain_db = $&gain_dc_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_voltage_only_deg = $&pm_voltage"
 
-* With PB on the pin, print its margins and stop
-if $pb_selected > 0.5
+* With a node on the pin, print its margins and stop
+if code_sel = 3
   echo "pm_pin_deg = $&pm"
   echo "gain_margin_pin_db = $&gm"
+  quit
+end
+if code_sel = 4
+  echo "pm_b3_deg = $&pm"
+  echo "gain_margin_b3_db = $&gm"
+  quit
+end
+if code_sel = 5
+  echo "pm_b2_deg = $&pm"
+  echo "gain_margin_b2_db = $&gm"
   quit
 end
 echo "pm_deg = $&pm"

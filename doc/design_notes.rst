@@ -592,9 +592,42 @@ before the repair. The pin's 50 pF on ``b3``, whose own impedance is R1 plus
 stack B (about 32 kohm), cuts the negative-feedback path through ``b3``
 above about 90 kHz, and the positive path through ``a2`` is left. R1's
 bottom (code 101) leaves about 59 degrees, and VBE (code 010) 94 degrees.
-These readings are for diagnosis, not for the trim. The fix is a buffer
-between ``b3`` or ``b2`` and the pin, which is not built yet, and the case
-is listed in ``signoff/pending``.
+These readings are for diagnosis, not for the trim. The next section gives
+the fix.
+
+R1's ends on the test pin
+-------------------------
+
+Each of the paths of ``b3`` and ``b2`` now starts with 300 kohm of rhigh
+(RS3 and RS4, 0.5u/92.6u) between the node and its gate. Above about 10 kHz
+the pin then loads ``b3`` with 300 kohm in place of 50 pF, about ten times
+the 32 kohm of R1 and stack B, so the negative path through ``b3`` loses
+about a tenth of its gain and keeps its phase. Scratch runs of the loop 1
+deck at fast_hot, with an ideal resistor between ``b3`` and the mux, gave
+44, 67 and 74 degrees with 100, 200 and 300 kohm. With the resistors in the
+mux, loop 1 keeps 66.8 degrees and 20.8 dB with code 100 and 81.6 degrees
+and 17.8 dB with code 101 at fast_hot, and more at tt and slow_cold (rows
+pm_a1_b3, gm_a1_b3, pm_a1_b2 and gm_a1_b2).
+
+Two other placements were tried and not kept. 300 kohm of rppd between the
+gate and the pin left ``b3`` as it was, but the gate's charge kicked the
+small node between gate and resistor by 165 mV when it opened, and ``b2``
+then gave 1.74 uA in the block bench, against 1 uA. rppd between the node and
+the gate met that, but its 56 fF on ``b3`` cost loop 1 0.25 degree and
+0.3 dB with the mux open at tt. rhigh is five times more resistive per
+square, so the same 300 kohm adds about 10 fF. With the mux open and with
+PB on the pin the phase margins then moved by 0.05 degree at most, gm_a1 by
+0.06 dB and gm_a1_pin by 0.3 dB at tt and 0.02 dB at fast_hot (the ``loop1``
+runs at tt and fast_hot against scratch runs of the same decks with the
+former mux).
+
+The pin reads each end through the resistor into the tester's 10 Mohm,
+2.93 % low at tt (block bench), and rhigh's 25 % spread and its -0.23 %/K
+move that by about 0.7 % at 27 C and to 4.2 % at slow_cold and 1.9 % at
+fast_hot (``loop1`` bench, ``pin_read_mv``). The error is the same for both
+ends, so R1's voltage reads about 3 % low. The settling to 1 mV grew from
+277 to 328 us for ``b3`` and from 262 to 314 us for ``b2``, within the
+400 us of the code table, which the block bench now checks.
 
 Headroom in the bias mirror
 ---------------------------

@@ -461,15 +461,21 @@ devices.
        unstable. Simulated: -46 degrees at fast_hot, and -39 degrees
        before the changes.
      - blocks the R1 readings
-     - A buffer between ``b3`` or ``b2`` and the pin.
-     - Open, listed in ``signoff/pending``; no row runs codes 100 and 101
-       yet.
+     - 300 kohm of rhigh (RS3) between ``b3`` and its gate in the test mux,
+       so that the pin loads ``b3`` with 300 kohm rather than 50 pF above
+       about 10 kHz. The pin reads ``b3`` 2.93 % low at tt, and the
+       correction is given in jabtrim, Test port.
+     - Fixed. Rows pm_a1_b3 and gm_a1_b3 (``loop1`` with ``code=4``): 66.8
+       to 85.6 degrees and 19.4 to 20.8 dB, worst at fast_hot and
+       slow_cold (``signoff sim signoff/jabtrim.toml loop1 --corner
+       tt,slow_cold,fast_hot``).
    * - DV2
      - Code 101 (``b2``) costs loop 1 about 20 degrees. Simulated: 59
        degrees at fast_hot.
      - degrades
-     - As DV1.
-     - Open with DV1.
+     - The same resistor (RS4) between ``b2`` and its gate.
+     - Fixed. Rows pm_a1_b2 and gm_a1_b2 (``code=5``): 81.6 to 89.8
+       degrees and 17.7 to 18.1 dB in the same runs.
    * - DV3
      - The check of the operating points hides a second state instead of
        explaining it, and the held sink at ``y`` could slow recovery after

@@ -436,7 +436,7 @@ C {lab_pin.sym} 1520 5030 0 0 {name=p228 lab=vss}
 C {lab_pin.sym} 1520 5000 0 0 {name=p229 lab=vss}
 T {MGR3: fast reset} 1545 4990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5000 0 0 {name=MSW3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4970 0 0 {name=p230 lab=b3}
+C {lab_pin.sym} 2020 4970 0 0 {name=p230 lab=b3r}
 C {lab_pin.sym} 1980 5000 0 0 {name=p231 lab=g3}
 C {lab_pin.sym} 2020 5030 0 0 {name=p232 lab=atest}
 C {lab_pin.sym} 2020 5000 0 0 {name=p233 lab=vss}
@@ -476,11 +476,15 @@ C {lab_pin.sym} 20 5530 0 0 {name=p442 lab=gc3}
 C {lab_pin.sym} 20 5500 0 0 {name=p443 lab=vdd}
 T {MGRC3: fast reset to vdd} 45 5490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 5500 0 0 {name=MSC3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 5470 0 0 {name=p444 lab=b3}
+C {lab_pin.sym} 520 5470 0 0 {name=p444 lab=b3r}
 C {lab_pin.sym} 480 5500 0 0 {name=p445 lab=gc3}
 C {lab_pin.sym} 520 5530 0 0 {name=p446 lab=atest}
 C {lab_pin.sym} 520 5500 0 0 {name=p447 lab=vdd}
 T {MSC3: 1u/0.5u, half of MSW3, well on vdd, conducts once the pin has reached b3} 545 5490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 5500 0 0 {name=RS3 w=0.5u l=92.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 5470 0 0 {name=p524 lab=b3}
+C {lab_pin.sym} 1000 5530 0 0 {name=p525 lab=b3r}
+T {RS3: 300k rhigh, keeps the pin's 50 pF off b3 at loop 1's crossover and adds about 10 fF to b3} 1045 5490 0 0 0.2 0.2 {}
 T {b2: pin discharged, then an NMOS follower at 20 nA / 1.5 pF, with a PMOS whose gate falls in step} 0 5630 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 6000 0 0 {name=MIP4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6030 0 0 {name=p234 lab=enb4}
@@ -563,7 +567,7 @@ C {lab_pin.sym} 1520 6530 0 0 {name=p284 lab=vss}
 C {lab_pin.sym} 1520 6500 0 0 {name=p285 lab=vss}
 T {MGR4: fast reset} 1545 6490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6500 0 0 {name=MSW4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 6470 0 0 {name=p286 lab=b2}
+C {lab_pin.sym} 2020 6470 0 0 {name=p286 lab=b2r}
 C {lab_pin.sym} 1980 6500 0 0 {name=p287 lab=g4}
 C {lab_pin.sym} 2020 6530 0 0 {name=p288 lab=atest}
 C {lab_pin.sym} 2020 6500 0 0 {name=p289 lab=vss}
@@ -603,11 +607,15 @@ C {lab_pin.sym} 20 7030 0 0 {name=p468 lab=gc4}
 C {lab_pin.sym} 20 7000 0 0 {name=p469 lab=vdd}
 T {MGRC4: fast reset to vdd} 45 6990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 7000 0 0 {name=MSC4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 6970 0 0 {name=p470 lab=b2}
+C {lab_pin.sym} 520 6970 0 0 {name=p470 lab=b2r}
 C {lab_pin.sym} 480 7000 0 0 {name=p471 lab=gc4}
 C {lab_pin.sym} 520 7030 0 0 {name=p472 lab=atest}
 C {lab_pin.sym} 520 7000 0 0 {name=p473 lab=vdd}
 T {MSC4: 1u/0.5u, half of MSW4, well on vdd, conducts once the pin has reached b2} 545 6990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 7000 0 0 {name=RS4 w=0.5u l=92.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 6970 0 0 {name=p526 lab=b2}
+C {lab_pin.sym} 1000 7030 0 0 {name=p527 lab=b2r}
+T {RS4: 300k rhigh, keeps the pin's 50 pF off b2 at loop 1's crossover and adds about 10 fF to b2} 1045 6990 0 0 0.2 0.2 {}
 T {pb: pin held at vdd until a replica of MSW2 conducts, then a PMOS follower, with an NMOS whose gate rises in step; g2 is released in two steps} 0 7130 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 7500 0 0 {name=MIP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 7530 0 0 {name=p290 lab=enb2}

@@ -167,6 +167,22 @@ let ron_a1_kohm = (node_a1 - pin_a1) / pin_a1 * 1e4
 let ron_pb_kohm = (node_pb - pin_pb) / pin_pb * 1e4
 let ron_b3_kohm = (node_b3 - pin_b3) / pin_b3 * 1e4
 let ron_b2_kohm = (node_b2 - pin_b2) / pin_b2 * 1e4
+
+* R1's ends read low through RS3 and RS4 into the 10 Mohm, in mV and in % of the node
+let read_b3_mv = 1e3 * (pin_b3 - node_b3)
+let read_b2_mv = 1e3 * (pin_b2 - node_b2)
+let read_b3_pct = 100 * (pin_b3 - node_b3) / node_b3
+let read_b2_pct = 100 * (pin_b2 - node_b2) / node_b2
+
+* Settling of R1's ends, to within 1 mV of the reading at the end of the select
+let dev_b3 = abs(v(pina) - pin_b3)
+let dev_b2 = abs(v(pinb) - pin_b2)
+let settle_b3 = 1
+let settle_b2 = 1
+meas tran settle_b3 when dev_b3=1m fall=last from=600u to=1.2m
+meas tran settle_b2 when dev_b2=1m fall=last from=500u to=995u
+let settle_b3_us = 1e6 * (settle_b3 - 600.01u)
+let settle_b2_us = 1e6 * (settle_b2 - 500.01u)
 let node_peak_ua = 1e6 * (a1_peak + b3_peak + abs(a1_peak - b3_peak)) / 2
 let pb_peak_ua = 1e6 * vecmax(pb_peaks)
 let b2_peak_ua = 1e6 * b2_peak
@@ -187,6 +203,12 @@ echo "ron_a1_kohm = $&ron_a1_kohm"
 echo "ron_pb_kohm = $&ron_pb_kohm"
 echo "ron_b3_kohm = $&ron_b3_kohm"
 echo "ron_b2_kohm = $&ron_b2_kohm"
+echo "read_b3_mv = $&read_b3_mv"
+echo "read_b2_mv = $&read_b2_mv"
+echo "read_b3_pct = $&read_b3_pct"
+echo "read_b2_pct = $&read_b2_pct"
+echo "settle_b3_us = $&settle_b3_us"
+echo "settle_b2_us = $&settle_b2_us"
 
 * gate opening after the enable falls
 * MSW2 counts as open once g2 is above pb. It then rises slowly to vdd, so that the pb current fades.
@@ -304,6 +326,10 @@ if b2_peak_ua > 1
 end
 if open_ns > 60
   echo "miss: open_ns = $&open_ns, at most 60 (every gate open before another closes)"
+  let misses = misses + 1
+end
+if settle_b3_us > 400 or settle_b2_us > 400
+  echo "miss: settle_b3_us = $&settle_b3_us, settle_b2_us = $&settle_b2_us, at most 400 (settling of codes 100 and 101, Test port)"
   let misses = misses + 1
 end
 if testpin_err_mv > 1

@@ -57,8 +57,10 @@ shifters from their schematics. Rows not met are listed in
 | vref_sigma | sigma of VREF before trim | at most 1.5 % | 0.622 % over 30 samples; 0.697 % over 300 (`make mismatch`) | extracted core | met |
 | trim_range | reach of the trim at 27 C | at least 4.5 % | 4.65 % (slow_cold) | extracted core | met |
 | pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 82.3 deg (fast_hot) | extracted core | met |
-| gm_a1, step_a1 | gain margin and step overshoot of loop 1 | at least 10 dB, at most 15 % | 17.7 dB, 10.2 % (fast_hot) | extracted core | met |
-| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | 58.7 deg, 29.2 dB (fast_hot) | extracted core | met |
+| gm_a1, step_a1 | gain margin and step overshoot of loop 1 | at least 10 dB, at most 15 % | 17.6 dB, 10.2 % (fast_hot) | extracted core | met |
+| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | 58.6 deg, 29.2 dB (fast_hot) | extracted core | met |
+| pm_a1_b3, gm_a1_b3 | loop 1 with R1's top on the test pin (code 100) | at least 55 deg, 10 dB | 66.8 deg (fast_hot), 19.4 dB (slow_cold) | extracted core | met |
+| pm_a1_b2, gm_a1_b2 | loop 1 with R1's bottom on the test pin (code 101) | at least 55 deg, 10 dB | 81.6 deg (fast_hot), 17.7 dB (tt) | extracted core | met |
 | pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 69.2 deg (fast_hot) | extracted core | met |
 | gm_a2, step_a2 | gain margin and step overshoot of loop 2 | at least 10 dB, at most 15 % | 25.1 dB (tt), 2.3 % (fast_hot) | extracted core | met |
 | idd | current from both supplies, tt | at most 120 uA | 91.1 uA | extracted core | met |
@@ -82,6 +84,12 @@ model` at the three corners, run after the clean-clone run at commit d32405f.
 `doc/model_equations.rst` describes the error model, its block runs and
 these runs.
 
+The loop 1 rows come from `signoff sim signoff/jabtrim.toml loop1 --corner
+tt,slow_cold,fast_hot --samples 0 -j 2`, run at the commit that added the
+series resistors RS3 and RS4 to the test mux (Test port). Their 10 fF on `b3`
+and `b2` moved gm_a1 by 0.06 dB and pm_a1_pin by 0.05 degree at fast_hot
+against the same runs with the former mux.
+
 The stretch rows are met as well: 7.64 ppm/C against 25 ppm/C, and 71.5 dB
 against 65 dB. The loaded rows and testreg are run by the same command; their
 figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
@@ -91,11 +99,10 @@ sat_margin, tc_mismatch and the loaded rows) are defined in
 `signoff/jabtrim.toml`. For sat_margin the op bench prints one line per
 saturated device (`sat_margin xbias.my: vds ..., vdsat ..., margin ...`) and
 the device that sets the figure, and `benches/sat_probe.py` names each device
-or cell that is left out with its reason. Loop 1 is not yet stable with R1's
-top on the test pin (code 100); that case is listed in `signoff/pending`.
-The drawn blocks have configurations of their own
-(`signoff/bipolar_array.toml`, `signoff/resistor_array.toml`,
-`signoff/opamp_a1.toml`): zero DRC errors, a layout match and one row each.
+or cell that is left out with its reason. The drawn blocks have
+configurations of their own (`signoff/bipolar_array.toml`,
+`signoff/resistor_array.toml`, `signoff/opamp_a1.toml`): zero DRC errors, a
+layout match and one row each.
 The 300-sample record of `make mismatch` is in `doc/mismatch.rst`, the
 second-seed record of the tc_mismatch set in `doc/tc_mismatch_seed2.rst`, and
 the crossings of the ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and
@@ -106,8 +113,10 @@ that CI aims at, while two record runs of the project at the lowest
 priority shared the machine. The longest benches were loop 1 at slow_cold
 (17 minutes with the mux open, 14 with PB on the pin), where every
 operating point goes through gmin stepping or the power-up transient, and
-codes (13 to 14 minutes a corner). `.ci/run` prints every bench's run time at
-its end. The excess is listed in `signoff/pending`.
+codes (13 to 14 minutes a corner). The two loop 1 runs with R1's ends on the
+pin, added since, took 3.0 and 3.3 minutes at slow_cold in the loop 1 run
+above. `.ci/run` prints every bench's run time at its end. The excess is
+listed in `signoff/pending`.
 
 ## Pins
 
@@ -142,23 +151,41 @@ the next frame that you shift in reads back every field on `tdo`, first bit
 first. For example, `001010000` puts VREF on the pin with the static pins in
 force, and `001110000` does the same through the override at the middle code.
 
-| mux code | atest | settling |
-|---|---|---|
-| 000, 110, 111 | open | |
-| 001 | VREF | 20 us |
-| 010 | VBE (a1) | 400 us |
-| 011 | A1 output (PB) | 400 us |
-| 100 | R1 top (b3) | 400 us |
-| 101 | R1 bottom (b2) | 400 us |
+| mux code | atest | settling | reading error into 10 Mohm, tt |
+|---|---|---|---|
+| 000, 110, 111 | open | | |
+| 001 | VREF | 20 us | 0.05 mV |
+| 010 | VBE (a1) | 400 us | 0.06 mV low |
+| 011 | A1 output (PB) | 400 us | 0.8 mV low |
+| 100 | R1 top (b3) | 400 us | 2.93 % low (39 mV) |
+| 101 | R1 bottom (b2) | 400 us | 2.93 % low (36 mV) |
 
 Each path is a complementary transmission gate. Every gate opens within
 60 ns (17 to 56 ns over the corners and crossings of the block bench) and
 closes slowly, so two nodes are never joined. For VREF, VBE, b3 and b2 the pin
 is first pulled to `vss`, and for PB it is held at `vdd`; both devices of the
 gate then follow their node from there, so a1, PB, b3 and b2 never give or
-take more than about 1 uA and VREF holds while they are read. A VREF select charges the pin at about 7 uA and moves `vref` by up to
-20 mV for about 15 us. The settling times come from the `test_mux` block
-bench (`make block-test_mux`) and the dip of `vref` from the `macro` bench.
+take more than about 1 uA and VREF holds while they are read. A VREF select
+charges the pin at about 7 uA and moves `vref` by up to 20 mV for about
+15 us.
+
+R1's ends reach their gates through 300 kohm of rhigh (RS3 and RS4), which
+keeps the tester's 50 pF off `b3` and `b2` at loop 1's crossover. The pin
+then reads them low by the divider of that resistor and the tester's
+10 Mohm, 2.93 % at tt. Divide a reading by 0.971 to correct it. rhigh spreads
+by 25 % either way over process, so at 27 C the error lies between 2.2 and
+3.6 %, and it is the same for both ends. R1's voltage, the difference of the
+two readings, is then about 3.2 mV low out of 110 mV, within 0.8 mV. rhigh
+also falls by 0.23 %/K, so a part read at -40 C or 85 C reads 4.2 % or 1.9 %
+low (slow_cold and fast_hot). The tester's 0.13 uA also moves R1's voltage
+itself by about 1 mV while it is read (0.1116 V against 0.1106 V at tt).
+
+The settling times and the reading errors at tt come from the `test_mux`
+block bench (`make block-test_mux`, `read_b3_pct`, `settle_b3_us`), the
+reading errors at the other corners from the `loop1` bench (`pin_read_mv`,
+with codes 100 and 101), the VREF error from the testpin row, and the dip of
+`vref` from the `macro` bench. R1's top settles to within 1 mV in 328 us and
+its bottom in 314 us.
 
 ## Trim procedure
 
