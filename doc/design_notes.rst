@@ -617,9 +617,12 @@ the gate met that, but its 56 fF on ``b3`` cost loop 1 0.25 degree and
 0.3 dB with the mux open at tt. rhigh is five times more resistive per
 square, so the same 300 kohm adds about 10 fF. With the mux open and with
 PB on the pin the phase margins then moved by 0.05 degree at most, gm_a1 by
-0.06 dB and gm_a1_pin by 0.3 dB at tt and 0.02 dB at fast_hot (the ``loop1``
-runs at tt and fast_hot against scratch runs of the same decks with the
-former mux).
+0.06 dB, and gm_a1_pin by 0.3 dB at tt and under 0.1 dB at the other
+corners (the ``loop1`` runs at the three corners against scratch runs of
+the same decks with the former mux). The ``codes`` bench reads the same
+codes_vref_hold (0.33 mV at fast_hot) and pb_release_hold (2.43 mV at
+fast_hot, 0.96 to 1.00 mV after the settled hold) as before, and the
+``macro`` bench the same testpin error (0.048 mV at tt).
 
 The pin reads each end through the resistor into the tester's 10 Mohm,
 2.93 % low at tt (block bench), and rhigh's 25 % spread and its -0.23 %/K
