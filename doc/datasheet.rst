@@ -129,35 +129,52 @@ middle code.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 28 16 40
 
    * - Mux code
      - ``atest``
      - Settling
+     - Reading error into 10 Mohm, tt
    * - 000, 110, 111
      - open
+     -
      -
    * - 001
      - VREF
      - 20 us
+     - 0.05 mV
    * - 010
      - VBE (``a1``)
      - 400 us
+     - 0.06 mV low
    * - 011
      - A1's output (PB)
      - 400 us
+     - 0.8 mV low
    * - 100
      - R1's top (``b3``)
      - 400 us
+     - 2.93 % low (39 mV)
    * - 101
      - R1's bottom (``b2``)
      - 400 us
+     - 2.93 % low (36 mV)
 
 Each path is a complementary transmission gate that opens within 60 ns and
 closes slowly, so two nodes are never joined. Loading code 001 charges the
 pin at about 7 uA and moves ``vref`` by up to 20 mV for about 15 us, so
-read VREF 20 us after the load or later. The settling times come from the
-``test_mux`` block bench and the dip of ``vref`` from the ``macro`` bench.
+read VREF 20 us after the load or later.
+
+R1's ends reach their gates through 300 kohm of rhigh, which keeps the
+tester's 50 pF off ``b3`` and ``b2`` at the crossover of A1's loop. The pin
+therefore reads them low by the divider of that resistor and the tester's
+10 Mohm. Divide a reading at 27 C by 0.971. The resistor spreads by 25 %
+either way over process, so the error lies between 2.2 and 3.6 %, the same
+for both ends, and R1's voltage (the difference of the two readings) reads
+about 3.2 mV low out of 110 mV, within 0.8 mV. At -40 C and 85 C the
+readings are 4.2 % and 1.9 % low. The settling times and reading errors come
+from the ``test_mux`` block bench and the ``loop1`` bench, the VREF error
+from the testpin row, and the dip of ``vref`` from the ``macro`` bench.
 
 Hold ``trst_n`` low while ``vddd`` comes up or returns. The register has no
 power-on reset of its own, and its flops come up in an unknown state: one

@@ -31,10 +31,19 @@ ROWS = [
     ("dip_recovery", "VREF change 200 us after a supply dip", "", CORE),
     ("pm_a1", "Phase margin, loop of A1", "test mux open", CORE),
     ("pm_a1_pin", "Phase margin, loop of A1", "PB on the test pin", CORE),
+    ("pm_a1_b3", "Phase margin, loop of A1", "R1's top on the test pin", CORE),
+    ("pm_a1_b2", "Phase margin, loop of A1", "R1's bottom on the test pin", CORE),
+    ("gm_a1", "Gain margin, loop of A1", "test mux open", CORE),
     ("pm_a2", "Phase margin, loop of A2", "0 to 60 pF on vref", CORE),
+    ("gm_a2", "Gain margin, loop of A2", "0 to 60 pF on vref", CORE),
+    ("sat_margin", "Smallest vds - vdsat of the saturated MOS", "operating point", CORE),
+    ("low_state_recovery", "Recovery after the core is held off", "", CORE),
+    ("vddd_detect_margin", "Margin of the vddd loss detector below 1.08 V", "", "transistors"),
     ("vce_dc", "Largest VCE of any npn13G2", "operating point", CORE),
     ("model", "Model against transistors, VREF from -40 to 85 C", "trimmed code", "model and transistors"),
     ("trim_yield", "Trim yield, TC at most 40 ppm/C", "500 model draws", "model"),
+    ("flow_slack_slow", "Register slack, slow corner, 10 MHz", "5 % derate, routed", "routed register"),
+    ("flow_slack_fast", "Register slack, fast corner, 10 MHz", "5 % derate, routed", "routed register"),
 ]
 
 
