@@ -35,10 +35,11 @@ rsel4 sel4 0 1k
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xdut.b3) v(xdut.b2) v(xdut.xcore.sense) v(xdut.pb) v(xdut.xcore.pc) v(xdut.xcore.nbias)
-* Limit the step to 0.1 us. With 1 us steps the run stopped at an npn13G2 of
+* Limit the step to 50 ns. With 1 us steps the run stopped at an npn13G2 of
 * the extracted array with a too small timestep, during the power-up at
-* slow_cold and fast_hot.
-tran 0.1u 1450u 0 0.1u uic
+* slow_cold and fast_hot, and with 0.1 us on the return from the last dip at
+* slow_cold once the shifters had their loss detectors.
+tran 50n 1450u 0 50n uic
 
 * Check the power-up, then VREF just before each dip and 200 us after it
 let r1_run = v(xdut.b3) - v(xdut.b2)

@@ -4,7 +4,10 @@ jabtrim is a bandgap reference hard macro for IHP SG13G2. It gives about
 1.25 V at `vref` from a 3.0 to 3.6 V supply, is trimmed once at 27 C through
 a 5-bit ladder, and holds 40 ppm/C from -40 to 85 C. A serial test register
 on the 1.2 V supply `vddd` puts VREF, VBE, A1's output or either end of R1 on
-the analog test pin `atest` for production trim.
+the analog test pin `atest` for production trim. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, test port,
+trim procedure, electrical characteristics, the error model and the main
+curves.
 
 The core is an offset-compensated bandgap with two loops. A1 holds two
 delta-VBE of stacked npn13G2 pairs (1:8) across R1, and A2 adds one VBE
