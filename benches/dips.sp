@@ -25,7 +25,9 @@ rsel4 sel4 0 1k
 * Middle trim code, tester load, vref load
 .include $ROOT/benches/static_trim.spice
 .include $ROOT/benches/macro_setup.spice
-.include $ROOT/benches/klu.spice
+* Sparse solver with 1 Tohm to ground. With KLU the return from the last dip
+* stopped at slow_cold with 3.6 V even at a 50 ns step.
+.option rshunt=1e12
 
 * Tighten the truncation error. With the default trtol the run stopped with a
 * too small timestep at an npn13G2 of the extracted array, on the return from
