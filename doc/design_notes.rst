@@ -797,3 +797,18 @@ The shifters cannot tell a random register state from a loaded one. If
 ``trst_n`` is let go before ``vddd`` is up, the register's flops can come
 up with two enables set, and both gates close once ``vddd`` passes about
 0.9 V. Hold ``trst_n`` low until ``vddd`` is up.
+
+Dips bench stopped after the shifters changed
+---------------------------------------------
+
+Once the shifters had their loss detectors, the ``dips`` bench stopped at
+1 ns at every corner with a too small timestep (the uic start with ``vddd``
+held at its level from the first instant), and, with ``vddd`` rising with
+``vdd``, on the return of ``vdd`` from the last dip at slow_cold, at an
+npn13G2 of the extracted array and at ``b2``. A 50 ns step cured slow_cold
+with 3.0 V but not with 3.6 V, where KLU still stopped. With ``vddd``
+rising with ``vdd``, the sparse solver and a 50 ns step, the bench runs at
+tt, slow_cold and fast_hot and at 3.6 V, and every dip_err_mv is 0 or
+0.001 mV, as before (``signoff sim`` runs at commit aa5f024 with the
+change). These are simulator settings and a stimulus closer to a real
+power-up, not circuit changes.
