@@ -123,6 +123,7 @@ tc-mismatch-seed2: netlist rtl layout extracted
 
 # Run each block's shortest bench once at the crossings of the ranges (outside CI), one crossing a core
 CROSSING_BENCHES := op offset loop1 loop2 psrr trim idle dips macro
+CROSSINGS_PAGE ?= doc/crossings.rst
 crossings: netlist rtl layout extracted
 	@mkdir -p build/crossings
 	@rm -f build/crossings/*.log
@@ -137,8 +138,8 @@ crossings: netlist rtl layout extracted
 			echo "crossing $$3 of $$bench done"; \
 		done ) & \
 	done; wait
-	python3 benches/crossings_report.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
-	printf '\nThe runs were made at commit %s.\n' "$(RUN_COMMIT)" >> doc/crossings.rst
+	python3 benches/crossings_report.py build/crossings $(CROSSINGS_PAGE) $(CROSSING_BENCHES)
+	printf '\nThe runs were made at commit %s.\n' "$(RUN_COMMIT)" >> $(CROSSINGS_PAGE)
 
 # Run the datasheet's curves at their corners and draw them (outside CI, about 15 minutes on 6 cores)
 DATASHEET_RUNS := build/datasheet

@@ -91,7 +91,8 @@ set num_threads=1
 echo "running vdd up, vddd up, at 1.08 V, lost fast, slowly and to 0.5 V, and back"
 
 * Cap the step at 0.2 us. With 0.5 us the flops stopped the solver at
-* slow_cold once vddd had fallen to 0.5 V.
+* slow_cold once vddd had fallen to 0.5 V, with the detector drawn in 10 um
+* segments.
 tran 0.1u 3.5m 0 0.2u
 let half = vdd_v / 2
 

@@ -682,20 +682,13 @@ current, so the fix must spend a little current.
 
 Each shifter now has a detector of its own. MD, an NMOS with its gate on
 ``vddd``, holds the node ``lost`` low against a pull-up of four 0.3u/50u
-PMOS in series (MPL1 to MPL4), whose gates are on ``vddd`` and which are fed
-through the diode MPD. When ``vddd`` falls below the level at which MD carries the
+PMOS in series, whose gates are on ``vddd`` and which are fed through the
+diode MPD. When ``vddd`` falls below the level at which MD carries the
 pull-up's current, ``lost`` rises and MNF pulls ``x`` low, so the latch
 returns to its power-up state: mux open and trim at 10000. The diode takes a
 threshold off the pull-up, so that it carries a few nA with ``vddd`` up and
 tens of nA once ``vddd`` has gone. A single 0.3u/200u PMOS in place of the
 four stopped the solver.
-
-The kit states its hv MOS models for lengths up to 10 um, and MD (20 um),
-MPD (40 um) and MPL1 to MPL4 (50 um each) were drawn longer. Each of them is
-now drawn as 0.3u/10u segments in series with their gates joined (MD_1 and
-MD_2, MPD_1 to MPD_4, MPL1_1 to MPL4_5), which keeps the model inside its
-range. The detector's levels moved by 5 to 10 mV, and the table below is
-from the segmented cell.
 
 The ``vddd_loss`` bench sets every shifter against its power-up state,
 loses ``vddd`` in 1 us, over 1 ms and in 1 us to 0.5 V where it stops, and
@@ -707,8 +700,7 @@ gates closed in a scratch run of the same bench at tt. The table gives the
 ``vddd`` level at which ``lost`` crosses half the supply on the bench's
 1 ms fall and 1 ms rise, the margin of the higher one below 1.08 V (row
 vddd_detect_margin), the level at which an input that follows ``vddd``
-first writes the latch (scratch runs of the cell alone, 0.8 ms rise from
-0.4 V), and the highest level an
+first writes the latch (scratch runs, 2 ms rise), and the highest level an
 unknown register output reaches on a 1 us rise before its reset holds.
 
 .. list-table::
@@ -722,33 +714,33 @@ unknown register output reaches on a 1 us rise before its reset holds.
      - Latch written (V)
      - Unknown (V)
    * - tt
-     - 0.687
-     - 0.709
-     - 371
+     - 0.692
+     - 0.715
+     - 365
      - 0.93
-     - 0.50
+     - 0.52
    * - slow_cold
-     - 0.717
-     - 0.772
-     - 308
+     - 0.721
+     - 0.778
+     - 302
      - 0.97
-     - 0.65
+     - 0.67
    * - fast_hot
-     - 0.647
-     - 0.666
-     - 414
+     - 0.652
+     - 0.672
+     - 408
      - 0.89
-     - 0.35
+     - 0.34
    * - slow_cold, 3.6 V
-     - 0.802
-     - 0.820
-     - 260
+     - 0.812
+     - 0.829
+     - 251
      - 1.03
-     - 0.65
+     - 0.67
    * - fast_hot, 3.0 V
-     - 0.574
-     - 0.601
-     - 479
+     - 0.577
+     - 0.605
+     - 475
      - 0.82
      - 0.34
 
@@ -756,16 +748,23 @@ The detector lets go at least 0.19 V below the level at which an input can
 write the latch, so it never holds the latch against a valid input, and an
 unknown register output is back at 0 before either level. No mux gate
 closes while ``vddd`` returns, and no enable rises by more than 3 uV. After a
-1 us fall the mux gates and trim bits open within 1.4 us at fast_hot,
-1.6 us at tt, 3.8 us at slow_cold and 4.6 us at fast_hot with 3.0 V. The
-pull-up draws 3.1 nA per shifter at tt with ``vddd`` at 1.2 V (4.4 nA at
-1.08 V), 0.4 nA at slow_cold and 7.9 nA at fast_hot (11.8 nA at 1.08 V), so
-the ten shifters add about 30 nA to the idle current at tt, and ``idle``
-still reads 91.1 uA. The figures are from ``signoff sim`` of ``vddd_loss``
-(with its step capped at 0.2 us), ``idle``, ``startup`` and ``macro`` at the
-commit that cut the detector into segments, with run folders
-``build/runs/lr5_*``. The block bench (``make block-level_shifter``, tt)
-reads a settling time of 85 ns and a static ``vdd`` current of 3.1 nA.
+1 us fall the mux gates and trim bits open within 1.5 us at fast_hot,
+1.7 us at tt and 4.5 us at slow_cold. The pull-up draws 3.0 nA per shifter
+at tt with ``vddd`` at 1.2 V (4.3 nA at 1.08 V), 0.4 nA at slow_cold and
+7.7 nA at fast_hot (11.5 nA at 1.08 V), so the ten shifters add about
+30 nA to the idle current at tt, and ``idle`` still reads 91.1 uA. The
+figures are from ``signoff sim`` of ``vddd_loss``, ``idle``, ``startup`` and
+``macro`` at the commit that added the detector (a279647), with run folders
+under ``build/runs/``.
+
+MD (20 um), MPD (40 um) and MPL1 to MPL4 (50 um each) are longer than the
+10 um for which the kit states its hv MOS models (design review LR5). Drawn
+as chains of 0.3u/10u segments with their gates joined, the detector's
+levels moved by 5 to 10 mV and every ``vddd`` row still passed, but the
+whole-macro benches then stopped the solver: ``idle`` failed its power-up
+operating point at tt and ``dips`` stopped on the return from its last dip
+at slow_cold (clean-clone CI run at 7fa7fc1). The segments were taken out
+again, and LR5 stays open.
 
 The window between the two levels carries a standing current, which is not
 yet repaired. Once the detector has reset a latch whose input is high, MP1

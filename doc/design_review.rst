@@ -578,9 +578,11 @@ skews, and the register in Icarus.
        hv models state. Segments of 10 um move the thresholds by a few mV.
      - note
      - Series segments of at most 10 um.
-     - Repaired: every long device is a chain of 0.3u/10u segments, and
-       the detector's levels moved by 5 to 10 mV (``vddd_loss`` at the five
-       corners and crossings, commit f412108).
+     - Open. Chains of 0.3u/10u segments moved the detector's levels by 5
+       to 10 mV (``vddd_loss`` at the five corners and crossings, commit
+       f412108), but stopped the solver in the ``idle`` and ``dips``
+       benches of the whole macro (clean-clone CI run at 7fa7fc1), so the
+       cell keeps its single long devices.
    * - LR6
      - ``tdo`` changes at the rising ``tck`` that samples ``tdi``.
      - note

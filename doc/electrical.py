@@ -137,12 +137,21 @@ def table(values, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's electrical characteristics from a sign-off run.")
-    parser.add_argument("values", type=Path, help="values.csv of signoff run")
-    parser.add_argument("run", help="words naming the run, for the text")
-    parser.add_argument("output", type=Path)
+    parser.add_argument("values", type=Path, nargs="+",
+                        help="values.csv of signoff run, then of later runs whose rows replace it")
+    parser.add_argument("--run", required=True, help="words naming the runs, for the text")
+    parser.add_argument("--output", type=Path, required=True)
     arguments = parser.parse_args(argv)
-    print(f"reading {arguments.values}")
-    text = table(read_values(arguments.values), arguments.run)
+    # Rows of the later runs, gathered over all of them, replace the first run's
+    print(f"reading {arguments.values[0]}")
+    values = read_values(arguments.values[0])
+    later = {}
+    for path in arguments.values[1:]:
+        print(f"reading {path}")
+        for row, entries in read_values(path).items():
+            later.setdefault(row, []).extend(entries)
+    values.update(later)
+    text = table(values, arguments.run)
     arguments.output.write_text(text)
     print(f"wrote {arguments.output}")
     return 0

@@ -86,146 +86,45 @@ C {lab_pin.sym} 1520 1530 0 0 {name=p51 lab=vss}
 C {lab_pin.sym} 1520 1500 0 0 {name=p52 lab=vss}
 T {MNOB} 1545 1490 0 0 0.2 0.2 {}
 T {Loss detector, resets the latch while vddd is below about 0.7 V} 0 1630 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MPD_1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2030 0 0 {name=p80 lab=pu_1}
-C {lab_pin.sym} -20 2000 0 0 {name=p81 lab=pu}
-C {lab_pin.sym} 20 1970 0 0 {name=p82 lab=vdd}
-C {lab_pin.sym} 20 2000 0 0 {name=p83 lab=vdd}
-T {MPD_1 to MPD_4: 0.3u/10u each, a 40u diode that takes a threshold off the pull-up} 45 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MPD_2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2280 0 0 {name=p84 lab=pu_2}
-C {lab_pin.sym} -20 2250 0 0 {name=p85 lab=pu}
-C {lab_pin.sym} 20 2220 0 0 {name=p86 lab=pu_1}
-C {lab_pin.sym} 20 2250 0 0 {name=p87 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2500 0 0 {name=MPD_3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2530 0 0 {name=p88 lab=pu_3}
-C {lab_pin.sym} -20 2500 0 0 {name=p89 lab=pu}
-C {lab_pin.sym} 20 2470 0 0 {name=p90 lab=pu_2}
-C {lab_pin.sym} 20 2500 0 0 {name=p91 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2750 0 0 {name=MPD_4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2780 0 0 {name=p92 lab=pu}
-C {lab_pin.sym} -20 2750 0 0 {name=p93 lab=pu}
-C {lab_pin.sym} 20 2720 0 0 {name=p94 lab=pu_3}
-C {lab_pin.sym} 20 2750 0 0 {name=p95 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2000 0 0 {name=MPL1_1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2030 0 0 {name=p96 lab=pl1_1}
-C {lab_pin.sym} 480 2000 0 0 {name=p97 lab=vddd}
-C {lab_pin.sym} 520 1970 0 0 {name=p98 lab=pu}
-C {lab_pin.sym} 520 2000 0 0 {name=p99 lab=vdd}
-T {MPL1_1 to MPL1_5: 0.3u/10u each, MPL1 to MPL4 in series pass a few nA with vddd up and tens of nA once it has gone} 545 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2250 0 0 {name=MPL1_2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2280 0 0 {name=p100 lab=pl1_2}
-C {lab_pin.sym} 480 2250 0 0 {name=p101 lab=vddd}
-C {lab_pin.sym} 520 2220 0 0 {name=p102 lab=pl1_1}
-C {lab_pin.sym} 520 2250 0 0 {name=p103 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2500 0 0 {name=MPL1_3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2530 0 0 {name=p104 lab=pl1_3}
-C {lab_pin.sym} 480 2500 0 0 {name=p105 lab=vddd}
-C {lab_pin.sym} 520 2470 0 0 {name=p106 lab=pl1_2}
-C {lab_pin.sym} 520 2500 0 0 {name=p107 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2750 0 0 {name=MPL1_4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2780 0 0 {name=p108 lab=pl1_4}
-C {lab_pin.sym} 480 2750 0 0 {name=p109 lab=vddd}
-C {lab_pin.sym} 520 2720 0 0 {name=p110 lab=pl1_3}
-C {lab_pin.sym} 520 2750 0 0 {name=p111 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 3000 0 0 {name=MPL1_5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 3030 0 0 {name=p112 lab=pl1}
-C {lab_pin.sym} 480 3000 0 0 {name=p113 lab=vddd}
-C {lab_pin.sym} 520 2970 0 0 {name=p114 lab=pl1_4}
-C {lab_pin.sym} 520 3000 0 0 {name=p115 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2000 0 0 {name=MPL2_1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2030 0 0 {name=p116 lab=pl2_1}
-C {lab_pin.sym} 980 2000 0 0 {name=p117 lab=vddd}
-C {lab_pin.sym} 1020 1970 0 0 {name=p118 lab=pl1}
-C {lab_pin.sym} 1020 2000 0 0 {name=p119 lab=vdd}
-T {MPL2_1 to MPL2_5: as MPL1} 1045 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2250 0 0 {name=MPL2_2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2280 0 0 {name=p120 lab=pl2_2}
-C {lab_pin.sym} 980 2250 0 0 {name=p121 lab=vddd}
-C {lab_pin.sym} 1020 2220 0 0 {name=p122 lab=pl2_1}
-C {lab_pin.sym} 1020 2250 0 0 {name=p123 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2500 0 0 {name=MPL2_3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2530 0 0 {name=p124 lab=pl2_3}
-C {lab_pin.sym} 980 2500 0 0 {name=p125 lab=vddd}
-C {lab_pin.sym} 1020 2470 0 0 {name=p126 lab=pl2_2}
-C {lab_pin.sym} 1020 2500 0 0 {name=p127 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2750 0 0 {name=MPL2_4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2780 0 0 {name=p128 lab=pl2_4}
-C {lab_pin.sym} 980 2750 0 0 {name=p129 lab=vddd}
-C {lab_pin.sym} 1020 2720 0 0 {name=p130 lab=pl2_3}
-C {lab_pin.sym} 1020 2750 0 0 {name=p131 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3000 0 0 {name=MPL2_5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 3030 0 0 {name=p132 lab=pl2}
-C {lab_pin.sym} 980 3000 0 0 {name=p133 lab=vddd}
-C {lab_pin.sym} 1020 2970 0 0 {name=p134 lab=pl2_4}
-C {lab_pin.sym} 1020 3000 0 0 {name=p135 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2000 0 0 {name=MPL3_1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2030 0 0 {name=p136 lab=pl3_1}
-C {lab_pin.sym} 1480 2000 0 0 {name=p137 lab=vddd}
-C {lab_pin.sym} 1520 1970 0 0 {name=p138 lab=pl2}
-C {lab_pin.sym} 1520 2000 0 0 {name=p139 lab=vdd}
-T {MPL3_1 to MPL3_5: as MPL1} 1545 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MPL3_2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2280 0 0 {name=p140 lab=pl3_2}
-C {lab_pin.sym} 1480 2250 0 0 {name=p141 lab=vddd}
-C {lab_pin.sym} 1520 2220 0 0 {name=p142 lab=pl3_1}
-C {lab_pin.sym} 1520 2250 0 0 {name=p143 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2500 0 0 {name=MPL3_3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2530 0 0 {name=p144 lab=pl3_3}
-C {lab_pin.sym} 1480 2500 0 0 {name=p145 lab=vddd}
-C {lab_pin.sym} 1520 2470 0 0 {name=p146 lab=pl3_2}
-C {lab_pin.sym} 1520 2500 0 0 {name=p147 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2750 0 0 {name=MPL3_4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2780 0 0 {name=p148 lab=pl3_4}
-C {lab_pin.sym} 1480 2750 0 0 {name=p149 lab=vddd}
-C {lab_pin.sym} 1520 2720 0 0 {name=p150 lab=pl3_3}
-C {lab_pin.sym} 1520 2750 0 0 {name=p151 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3000 0 0 {name=MPL3_5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 3030 0 0 {name=p152 lab=pl3}
-C {lab_pin.sym} 1480 3000 0 0 {name=p153 lab=vddd}
-C {lab_pin.sym} 1520 2970 0 0 {name=p154 lab=pl3_4}
-C {lab_pin.sym} 1520 3000 0 0 {name=p155 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2000 0 0 {name=MPL4_1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2030 0 0 {name=p156 lab=pl4_1}
-C {lab_pin.sym} 1980 2000 0 0 {name=p157 lab=vddd}
-C {lab_pin.sym} 2020 1970 0 0 {name=p158 lab=pl3}
-C {lab_pin.sym} 2020 2000 0 0 {name=p159 lab=vdd}
-T {MPL4_1 to MPL4_5: as MPL1} 2045 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2250 0 0 {name=MPL4_2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2280 0 0 {name=p160 lab=pl4_2}
-C {lab_pin.sym} 1980 2250 0 0 {name=p161 lab=vddd}
-C {lab_pin.sym} 2020 2220 0 0 {name=p162 lab=pl4_1}
-C {lab_pin.sym} 2020 2250 0 0 {name=p163 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2500 0 0 {name=MPL4_3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2530 0 0 {name=p164 lab=pl4_3}
-C {lab_pin.sym} 1980 2500 0 0 {name=p165 lab=vddd}
-C {lab_pin.sym} 2020 2470 0 0 {name=p166 lab=pl4_2}
-C {lab_pin.sym} 2020 2500 0 0 {name=p167 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2750 0 0 {name=MPL4_4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2780 0 0 {name=p168 lab=pl4_4}
-C {lab_pin.sym} 1980 2750 0 0 {name=p169 lab=vddd}
-C {lab_pin.sym} 2020 2720 0 0 {name=p170 lab=pl4_3}
-C {lab_pin.sym} 2020 2750 0 0 {name=p171 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3000 0 0 {name=MPL4_5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 3030 0 0 {name=p172 lab=lost}
-C {lab_pin.sym} 1980 3000 0 0 {name=p173 lab=vddd}
-C {lab_pin.sym} 2020 2970 0 0 {name=p174 lab=pl4_4}
-C {lab_pin.sym} 2020 3000 0 0 {name=p175 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 2000 0 0 {name=MD_1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 2030 0 0 {name=p176 lab=lost_1}
-C {lab_pin.sym} 2480 2000 0 0 {name=p177 lab=vddd}
-C {lab_pin.sym} 2520 1970 0 0 {name=p178 lab=lost}
-C {lab_pin.sym} 2520 2000 0 0 {name=p179 lab=vss}
-T {MD_1, MD_2: 0.3u/10u each, outweighs the pull-up from 0.65 to 0.78 V of vddd} 2545 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 2250 0 0 {name=MD_2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 2280 0 0 {name=p180 lab=vss}
-C {lab_pin.sym} 2480 2250 0 0 {name=p181 lab=vddd}
-C {lab_pin.sym} 2520 2220 0 0 {name=p182 lab=lost_1}
-C {lab_pin.sym} 2520 2250 0 0 {name=p183 lab=vss}
-T {Every detector device is cut into 10u segments, the longest the kit models} 0 1670 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2000 0 0 {name=MNF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1970 0 0 {name=p65 lab=x}
-C {lab_pin.sym} 2980 2000 0 0 {name=p66 lab=lost}
-C {lab_pin.sym} 3020 2030 0 0 {name=p67 lab=vss}
-C {lab_pin.sym} 3020 2000 0 0 {name=p68 lab=vss}
-T {MNF: pulls x low against MP2 while lost is high} 3045 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MPD l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 0 {name=p53 lab=pu}
+C {lab_pin.sym} -20 2000 0 0 {name=p54 lab=pu}
+C {lab_pin.sym} 20 1970 0 0 {name=p55 lab=vdd}
+C {lab_pin.sym} 20 2000 0 0 {name=p56 lab=vdd}
+T {MPD: 0.3u/40u diode, takes a threshold off the pull-up's source} 45 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2000 0 0 {name=MPL1 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2030 0 0 {name=p57 lab=pl1}
+C {lab_pin.sym} 480 2000 0 0 {name=p58 lab=vddd}
+C {lab_pin.sym} 520 1970 0 0 {name=p59 lab=pu}
+C {lab_pin.sym} 520 2000 0 0 {name=p60 lab=vdd}
+T {MPL1: 0.3u/50u, four in series pass a few nA with vddd up and tens of nA once it has gone} 545 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2250 0 0 {name=MPL2 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2280 0 0 {name=p69 lab=pl2}
+C {lab_pin.sym} 480 2250 0 0 {name=p70 lab=vddd}
+C {lab_pin.sym} 520 2220 0 0 {name=p71 lab=pl1}
+C {lab_pin.sym} 520 2250 0 0 {name=p72 lab=vdd}
+T {MPL2: as MPL1} 545 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2500 0 0 {name=MPL3 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2530 0 0 {name=p73 lab=pl3}
+C {lab_pin.sym} 480 2500 0 0 {name=p74 lab=vddd}
+C {lab_pin.sym} 520 2470 0 0 {name=p75 lab=pl2}
+C {lab_pin.sym} 520 2500 0 0 {name=p76 lab=vdd}
+T {MPL3: as MPL1} 545 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2750 0 0 {name=MPL4 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2780 0 0 {name=p77 lab=lost}
+C {lab_pin.sym} 480 2750 0 0 {name=p78 lab=vddd}
+C {lab_pin.sym} 520 2720 0 0 {name=p79 lab=pl3}
+C {lab_pin.sym} 520 2750 0 0 {name=p80 lab=vdd}
+T {MPL4: as MPL1 (one 200u device stopped the solver)} 545 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2000 0 0 {name=MD l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=p61 lab=lost}
+C {lab_pin.sym} 980 2000 0 0 {name=p62 lab=vddd}
+C {lab_pin.sym} 1020 2030 0 0 {name=p63 lab=vss}
+C {lab_pin.sym} 1020 2000 0 0 {name=p64 lab=vss}
+T {MD: 0.3u/20u, outweighs the pull-up from 0.65 to 0.78 V of vddd} 1045 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2000 0 0 {name=MNF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1970 0 0 {name=p65 lab=x}
+C {lab_pin.sym} 1480 2000 0 0 {name=p66 lab=lost}
+C {lab_pin.sym} 1520 2030 0 0 {name=p67 lab=vss}
+C {lab_pin.sym} 1520 2000 0 0 {name=p68 lab=vss}
+T {MNF: pulls x low against MP2 while lost is high} 1545 1990 0 0 0.2 0.2 {}
