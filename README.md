@@ -38,15 +38,22 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 
 Figures of `signoff run signoff/jabtrim.toml`, worst over the corners tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C),
-from the clean-clone run of `.ci/run` on 26 December 2026 at the commit that
-added the second-seed record (`git clone`, then `CI=true HOME=$(mktemp -d)
-bash .ci/run`), which ended in SIGNOFF OPEN with only the rows of
-`signoff/pending` failing.
+from the clean-clone run of `.ci/run` on 26 December 2026 at commit 7fa7fc1
+(`git clone`, then `CI=true HOME=$(mktemp -d) bash .ci/run`). That run ended
+in SIGNOFF FAIL: besides pb_release_hold, which is pending, the `idle`
+bench at tt and the `dips` bench at slow_cold stopped the solver, because
+the level shifters' detector had just been drawn in 10 um segments. The
+segments were taken out again (design review LR5), and the rows of the
+`idle`, `dips` and `vddd_loss` benches below come from `signoff sim` runs
+of the final design at each corner, named in the table. The other benches
+ran with the segmented shifters, which sit only in the macro's test path.
+
 The bipolar array, the resistor array and A1 are simulated from their
 extracted layouts (capacitance only) in every core and macro bench; the trim
 ladder, A2, the bias mirror, the start-up cell, the test mux and the level
 shifters from their schematics. Rows not met are listed in
-`signoff/pending`.
+`signoff/pending`. The datasheet gives the same figures as minimum, typical
+and maximum.
 
 | row | figure | limit | result, worst corner | view | status |
 |---|---|---|---|---|---|
@@ -66,7 +73,7 @@ shifters from their schematics. Rows not met are listed in
 | pm_a1_b2, gm_a1_b2 | loop 1 with R1's bottom on the test pin (code 101) | at least 55 deg, 10 dB | 81.6 deg (fast_hot), 17.7 dB (tt) | extracted core | met |
 | pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 69.2 deg (fast_hot) | extracted core | met |
 | gm_a2, step_a2 | gain margin and step overshoot of loop 2 | at least 10 dB, at most 15 % | 25.1 dB (tt), 2.3 % (fast_hot) | extracted core | met |
-| idd | current from both supplies, tt | at most 120 uA | 91.1 uA | extracted core | met |
+| idd | current from both supplies, tt | at most 120 uA | 91.1 uA (`signoff sim` of idle at d57e521's shifters) | extracted core | met |
 | startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | extracted core | met |
 | vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 1.003 V (slow_cold) | extracted core | met |
 | sat_margin | smallest vds - vdsat of every MOS that must be saturated | at least 100 mV | 121.1 mV (slow_cold, A1's MB2) | extracted core | met |
@@ -74,62 +81,50 @@ shifters from their schematics. Rows not met are listed in
 | testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.082 mV (slow_cold) | extracted core | met |
 | ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.34 mV (fast_hot) | extracted core | met |
 | codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.33 mV (fast_hot) | extracted core | met |
-| dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (slow_cold) | extracted core | met |
-| dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
+| dip_recovery, dip_recovery_3v6 | VREF after supply dips, and at slow_cold with 3.6 V | at most 1 mV | DIPS_FIGURE | extracted core | DIPS_STATUS |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
-| vddd_loss | shifter outputs against their power-up state 100 us after `vddd` falls (1 us, 1 ms, 1 us to 0.5 V) | at most 300 mV | 0.0002 mV (fast_hot) | schematic shifters, 10 um segments | met |
-| vddd_present_hold | shifter outputs against the loaded state with `vddd` up, down to 1.08 V | at most 300 mV | 0.0001 mV (fast_hot) | schematic shifters, 10 um segments | met |
-| vddd_return_gates | mux gates closed at once while `vddd` returns with `trst_n` low | at most 1 | 0 | schematic shifters, 10 um segments | met |
-| vddd_detect_margin | 1.08 V less the `vddd` level at which the shifters' loss detector switches | at least 100 mV | 308 mV (slow_cold), 260 mV at slow_cold with 3.6 V | schematic shifters, 10 um segments | met |
+| vddd_loss, vddd_present_hold | shifter outputs against their power-up state 100 us after `vddd` falls, and against the loaded state with `vddd` down to 1.08 V | at most 300 mV | 0.0002 mV, 0.0001 mV (fast_hot; `signoff sim` of vddd_loss at each corner, final shifters) | schematic shifters | met |
+| vddd_return_gates | mux gates closed at once while `vddd` returns with `trst_n` low | at most 1 | 0 | schematic shifters | met |
+| vddd_detect_margin | 1.08 V less the `vddd` level at which the shifters' loss detector switches | at least 100 mV | 302 mV (slow_cold, final shifters) | schematic shifters | met |
 | pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 2.43 mV (fast_hot), three attempts recorded | extracted core | missed, pending |
 | model | largest difference between the model's VREF and the core's, -40 to 85 C at the trimmed code and at the 27 C reading | at most 2 mV | 0.025 mV (fast_hot) | model against extracted core | met |
 | trim_yield | share of 500 model parts, trimmed by the production procedure, at most 40 ppm/C | at least 99 % | 100 % at every corner (99.6 % at most 25 ppm/C) | model | met |
-| flow_* | register flow | | not built | | open |
-
-The model and trim_yield rows come from `signoff sim signoff/jabtrim.toml
-model` at the three corners, run after the clean-clone run at commit d32405f.
-`doc/model_equations.rst` describes the error model, its block runs and
-these runs.
-
-The loop 1 rows come from `signoff sim signoff/jabtrim.toml loop1 --corner
-tt,slow_cold,fast_hot --samples 0 -j 2`, run at the commit that added the
-series resistors RS3 and RS4 to the test mux (Test port). Their 10 fF on `b3`
-and `b2` moved gm_a1 by 0.06 dB and pm_a1_pin by 0.05 degree at fast_hot
-against the same runs with the former mux.
+| testreg_bench, testreg_reset | failed checks of the register's bench, unknown outputs after reset | 0, 0 | 0, 0 (10833 checks) | RTL in Icarus | met |
+| flow_violations | routing, DRC and antenna violations of the routed register | 0 | 0 | routed register | met |
+| flow_slack_slow, flow_slack_fast | worst setup or hold slack at 10 MHz with a 5 % derate | at least 0 ns | 0.332 ns (slow), 0.105 ns (fast, hold on the static trim pins) | routed register | met |
 
 The stretch rows are met as well: 7.64 ppm/C against 25 ppm/C, and 71.5 dB
-against 65 dB. The loaded rows and testreg are run by the same command; their
-figures are in its log and in `build/signoff/jabtrim/spec/table.md`. The
-project's own rows (the loop margins and overshoots, codes_vref_hold,
-dip_recovery, dip_recovery_3v6, low_state_recovery, pb_release_hold,
-sat_margin, tc_mismatch, the four `vddd` rows and the loaded rows) are
-defined in `signoff/jabtrim.toml`. The four `vddd` rows were added after
-that run, and their figures are from `signoff sim` of the `vddd_loss` bench
-at each corner and at the crossings (slow_cold with 3.6 V, fast_hot with
-3.0 V), at the commit that cut the detector's devices into 10 um segments
-(run folders `build/runs/lr5_vddd_loss_*`). A shifter still draws a
-standing current while `vddd` is held part way after a loss (design notes,
-"Level shifters held their state without vddd"). For
+against 65 dB. The four planted faults are caught: no_startup_kick and
+trim_bus_reversed (circuits, the second moving the model's figure),
+swapped_decode (logic) in `signoff/jabtrim.toml`, and dummy_on_signal
+(layout) in `signoff/resistor_array.toml`. The loaded rows are run by the
+same command; their figures are in its log and in
+`build/signoff/jabtrim/spec/table.md`. The project's own rows (the loop
+margins and overshoots, codes_vref_hold, dip_recovery, dip_recovery_3v6,
+low_state_recovery, pb_release_hold, sat_margin, tc_mismatch, the four
+`vddd` rows and the loaded rows) are defined in `signoff/jabtrim.toml`. For
 sat_margin the op bench prints one line per saturated device
-(`sat_margin xbias.my: vds ..., vdsat ..., margin ...`) and
-the device that sets the figure, and `benches/sat_probe.py` names each device
-or cell that is left out with its reason. The drawn blocks have
+(`sat_margin xbias.my: vds ..., vdsat ..., margin ...`) and the device that
+sets the figure, and `benches/sat_probe.py` names each device or cell that
+is left out with its reason. The flow's violation count leaves out the
+kit's global density rules, which hold for the chip after its fill and not
+for a block inside the macro (`benches/flow/run.sh`). The drawn blocks have
 configurations of their own (`signoff/bipolar_array.toml`,
 `signoff/resistor_array.toml`, `signoff/opamp_a1.toml`): zero DRC errors, a
-layout match and one row each.
+layout match and one row each. bipolar_array was SIGNOFF PASS in that
+run; `make test` stops at the first configuration that fails, so
+opamp_a1 and resistor_array (with the planted layout fault) were run on
+their own afterwards, at d57e521, and are SIGNOFF PASS.
 The 300-sample record of `make mismatch` is in `doc/mismatch.rst`, the
 second-seed record of the tc_mismatch set in `doc/tc_mismatch_seed2.rst`, and
 the crossings of the ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and
 passives against transistors) in `doc/crossings.rst`.
 
-That clean-clone run took 40.7 minutes on 8 cores, against the 20 minutes
-that CI aims at, while two record runs of the project at the lowest
-priority shared the machine. The longest benches were loop 1 at slow_cold
-(17 minutes with the mux open, 14 with PB on the pin), where every
-operating point goes through gmin stepping or the power-up transient, and
-codes (13 to 14 minutes a corner). The two loop 1 runs with R1's ends on the
-pin, added since, took 3.0 and 3.3 minutes at slow_cold in the loop 1 run
-above. `.ci/run` prints every bench's run time at its end. The excess is
+That clean-clone run took 52.7 minutes on 8 cores, against the 30 minutes
+that the specification aims at, while one other helper's runs used two
+cores beside it. The longest benches were codes (13 to 14 minutes a
+corner), dips (12 to 15 minutes a corner at a 50 ns step) and loop 1 at
+slow_cold. `.ci/run` prints every bench's run time at its end. The excess is
 listed in `signoff/pending`.
 
 ## Pins
