@@ -149,7 +149,11 @@ rtrim4 trim4_src trim4 500
 .control
 set num_threads=1
 save v(vref) v(atest) v(xdut.b3) v(xdut.b2) v(xdut.pb)
-tran 20n 820u
+* Let the step grow to 1 us between the frames
+* By default the 20 ns print step was also the largest step, so the settled
+* stretches took most of the run. The clock edges and the truncation error still
+* set the step in the frames and after each load.
+tran 20n 820u 0 1u
 
 * Check that the core ran through the whole run before any figure is printed
 let r1_run = v(xdut.b3) - v(xdut.b2)

@@ -3,14 +3,14 @@ jabtrim recovery from supply dips
 .include $ROOT/spice/bandgap_core.spice
 .include $ROOT/spice/jabtrim.spice
 
-* Power-up over 100 us, then supply dips of rising depth and length, 1 us
-* edges, each followed by 200 us of recovery: 2.0 V for 20 us, 1.0 V for
-* 20 us, 0 V for 5 us, 0 V for 100 us
-vdd vdd 0 pwl(0 0 100u {vdd}
-+ 400u {vdd} 401u 2.0 421u 2.0 422u {vdd}
-+ 650u {vdd} 651u 1.0 671u 1.0 672u {vdd}
-+ 900u {vdd} 901u 0 906u 0 907u {vdd}
-+ 1150u {vdd} 1151u 0 1251u 0 1252u {vdd})
+* Supply dips of rising depth and length from the running state, 1 us edges,
+* each followed by 200 us of recovery: 2.0 V for 20 us, 1.0 V for 20 us, 0 V
+* for 5 us, 0 V for 100 us
+vdd vdd 0 pwl(0 {vdd}
++ 100u {vdd} 101u 2.0 121u 2.0 122u {vdd}
++ 350u {vdd} 351u 1.0 371u 1.0 372u {vdd}
++ 600u {vdd} 601u 0 606u 0 607u {vdd}
++ 850u {vdd} 851u 0 951u 0 952u {vdd})
 vddd vddd 0 {vddd}
 
 * Register held in reset, so every mux gate is open
@@ -23,7 +23,22 @@ rsel4 sel4 0 1k
 * Middle trim code, tester load, vref load
 .include $ROOT/benches/static_trim.spice
 .include $ROOT/benches/macro_setup.spice
-.include $ROOT/benches/klu.spice
+
+* Start from the operating point, hinted into the running state
+* A power-up from zero took half of the run at slow_cold, where the core rings
+* for about 150 us on the way up. The startup bench covers the power-up.
+.include $ROOT/benches/macro_nodeset.spice
+
+* Bench temperature in C on node tk
+btk tk 0 v=temper
+
+* Put 1 Tohm and 1 fF from every node to ground, and solve with the sparse solver
+* Started from the operating point, the run stopped with a too small timestep
+* on the return from the last dip at slow_cold in most runs without the
+* capacitance and in some with 1 aF. With 0.1 fF or 1 fF it ran through with
+* every step limit from 0.1 to 1 us at 3.0 and 3.6 V. The 1 Tohm is that of
+* the KLU benches.
+.option rshunt=1e12 cshunt=1e-15
 
 * Tighten the truncation error. With the default trtol the run stopped with a
 * too small timestep at an npn13G2 of the extracted array, on the return from
@@ -32,27 +47,33 @@ rsel4 sel4 0 1k
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.b3) v(xdut.b2) v(xdut.xcore.sense) v(xdut.pb) v(xdut.xcore.pc) v(xdut.xcore.nbias)
-* Limit the step to 0.1 us. With 1 us steps the run stopped at an npn13G2 of
-* the extracted array with a too small timestep, during the power-up at
-* slow_cold and fast_hot.
-tran 0.1u 1450u 0 0.1u uic
+save v(vref) v(vdd) v(tk) v(xdut.b3) v(xdut.b2) v(xdut.a1) v(xdut.xcore.a2) v(xdut.xcore.x) v(xdut.xcore.sense) v(xdut.pb) v(xdut.xcore.pc) v(xdut.xcore.nbias)
+* Let the step grow to 1 us on the flat stretches
+tran 0.1u 1150u 0 1u
 
-* Check the power-up, then VREF just before each dip and 200 us after it
-let r1_run = v(xdut.b3) - v(xdut.b2)
-meas tran core_r1_v find r1_run at=399u
-if core_r1_v < 0.06
-  echo "core did not start, R1 holds $&core_r1_v V"
+* Check the operating point, the run's first point, for the running state
+* The state counts as off until its check computes, so a failed solve stops the bench.
+let r1_ideal = 2 * 8.617333e-5 * (v(tk)[0] + 273.15) * ln(8)
+let r1_ratio = (v(xdut.b3)[0] - v(xdut.b2)[0]) / r1_ideal
+let loop_err = abs(v(xdut.xcore.a2)[0] - v(xdut.b3)[0]) + abs(v(xdut.xcore.x)[0] - v(xdut.a1)[0])
+let off_state = 1
+let off_state = (r1_ratio lt 0.9) + (r1_ratio gt 1.1) + (loop_err gt 2m)
+if off_state > 0
+  echo "core is not running: R1 at $&r1_ratio of 2 delta-VBE, loops off by $&loop_err V"
   quit
 end
-meas tran before1 find v(vref) at=399u
-meas tran after1 find v(vref) at=622u
-meas tran before2 find v(vref) at=649u
-meas tran after2 find v(vref) at=872u
-meas tran before3 find v(vref) at=899u
-meas tran after3 find v(vref) at=1107u
-meas tran before4 find v(vref) at=1149u
-meas tran after4 find v(vref) at=1450u
+let core_r1_v = v(xdut.b3)[0] - v(xdut.b2)[0]
+echo "core_r1_v = $&core_r1_v"
+
+* VREF just before each dip and 200 us after it
+meas tran before1 find v(vref) at=99u
+meas tran after1 find v(vref) at=322u
+meas tran before2 find v(vref) at=349u
+meas tran after2 find v(vref) at=572u
+meas tran before3 find v(vref) at=599u
+meas tran after3 find v(vref) at=807u
+meas tran before4 find v(vref) at=849u
+meas tran after4 find v(vref) at=1150u
 let errors = vector(4)
 let errors[0] = abs(after1 - before1) * 1e3
 let errors[1] = abs(after2 - before2) * 1e3

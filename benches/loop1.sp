@@ -8,6 +8,14 @@ vdd vdd 0 {vdd}
 xcore vref a1 pb b3 b2 t0 t1 t2 t3 t4 vdd 0 core_probe
 .include $ROOT/benches/core_setup.spice
 
+* Accept the small pivots of the floating nets in the drawn blocks
+* signoff ties those nets to ground through 1e15 ohm, below the default pivot
+* floor of 1e-13, so the sparse solver reordered the matrix at every Newton step
+* and an operating point took over a minute at slow_cold. With this floor the
+* run with PB on the pin also solves straight to the running state at tt,
+* slow_cold and fast_hot, and no longer starts from power-up.
+.option pivtol=1e-18
+
 * Test mux with the tester on the pin; pb_on=1 selects PB
 xmux vref a1 pb b3 b2 atest en0 en1 en2 en3 en4 vdd 0 test_mux
 ren0 en0 0 1k
@@ -30,12 +38,7 @@ set num_threads=1
 
 * Find the running state, from a power-up transient when the node-set misses it
 * The state counts as off until its check computes, so a failed solve stops the bench.
-* With PB on the pin every solve starts from power-up, because at slow_cold the
-* closed path solved to a state with R1 near 10 mV, and with the path's nodes
-* hinted as well the solver failed. The pin must then also sit on PB.
-if pb_sel > 0.5
-  optran 0 0 0 100n 400u 0
-end
+* With PB on the pin the pin must also sit on PB.
 op
 let pb_mode = pb_sel
 let r1_ideal = 2 * 8.617333e-5 * (v(tk) + 273.15) * ln(8)
