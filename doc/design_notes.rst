@@ -314,8 +314,9 @@ double injection, and 61.1 degrees by voltage injection alone.
 Supply dips
 -----------
 
-The ``dips`` bench powers the macro up over 100 us and then drops ``vdd`` to
-2.0 V and to 1.0 V for 20 us, and to 0 V for 5 us and for 100 us. In runs at
+The ``dips`` bench drops ``vdd`` to 2.0 V and to 1.0 V for 20 us, and to 0 V
+for 5 us and for 100 us, first after a power-up over 100 us and now from the
+operating point (see bench run times below). In runs at
 tt, slow_cold and fast_hot (``signoff sim signoff/jabtrim.toml dips``, before
 self-heating was turned off) VREF came back to its value before each dip as
 far as the four printed digits show, so the dead state that the first cut's
@@ -324,7 +325,7 @@ review expected (PC high, ``nbias`` at 0 V) was not reached. The
 extracted from its layout, the bench's 100 us power-up stopped with
 "timestep too small" at an npn13G2 at slow_cold and fast_hot in the
 clean-clone run, so no dip was simulated there, and the row is listed open.
-The step is now limited to 0.1 us. Both corners then ran through every dip
+The step was then limited to 0.1 us. Both corners then ran through every dip
 and came back to within 0.001 mV of VREF before the dip (runs of the bench's
 deck by hand, with the extracted array).
 
@@ -334,6 +335,8 @@ from the last dip, 1.25 ms into the run. The sparse solver and a truncation
 error tolerance of 1 (``trtol``, 7 by default) both ran through and recovered
 from every dip, while a step of 0.05 us did not. The bench now sets
 ``trtol=1``, and the case is kept as the project row ``dip_recovery_3v6``.
+The return from the last dip stays the bench's weak point: which settings
+pass there changes with small changes of the run (see bench run times).
 
 Macro operating point at slow_cold
 ----------------------------------
@@ -363,9 +366,11 @@ for the codes bench at tt in the last clean-clone run. On the macro deck at
 slow_cold KLU gave the same figures in 48 s. KLU's own operating point
 stopped on a singular matrix at the first iteration, and failed at slow_cold
 in the codes bench and at tt in the idle bench. The long transients (macro,
-codes, ripple, dips, startup and low_state) now use KLU with 1 Tohm from every
+codes, ripple, startup and low_state) now use KLU with 1 Tohm from every
 node to ground, which moves VREF by 0.03 mV, and the idle bench keeps the
-sparse solver.
+sparse solver. The cause of the sparse solver's slowness was found later
+(bench run times): the 1 Tohm alone removes it, and the ``dips`` bench now
+uses the sparse solver with it.
 
 Headroom of A2
 --------------
@@ -582,9 +587,10 @@ resistor would drop the tester's 0.23 uA. With the changes of the previous
 section the loop keeps 58.7 degrees at fast_hot, 65.0 at tt and 69.0 at
 slow_cold with 29 dB of gain margin (rows pm_a1_pin and gm_a1_pin). The
 ``loop1`` bench selects PB through the mux's own gate in a run of its own
-(``pb_on=1``), which starts from the power-up transient every time: at
-slow_cold the closed path solved to a state with R1 near 10 mV, and with the
-path's internal nodes hinted as well the solver failed.
+(``pb_on=1``). That run first started from the power-up transient every time,
+because at slow_cold the closed path solved to a state with R1 near 10 mV.
+With the lower pivot floor (bench run times) it solves to the running state
+at every corner.
 
 The same runs with the other codes found that R1's top on the pin (code 100)
 makes loop 1 unstable: -46 degrees and -9 dB at fast_hot, and -39 degrees
@@ -631,3 +637,88 @@ and their ratios keep, but the ladder's 0.5 um strips sit 0.48 % high and
 the array's 1 um units 0.16 % high (the kit's parameters, as the model bench
 reads them). The model draws the resistors the same way, so that its parts
 match the transistor samples.
+
+Bench run times
+---------------
+
+In the clean-clone CI run, ``loop1`` at slow_cold took 17 minutes of its 30,
+and ``codes`` and ``dips`` 13 to 14 minutes of their 20. Three changes bring
+them within a third of their time-outs.
+
+signoff ties the floating nets of the drawn blocks (128 in the resistor
+array, one in A1) to ground through 1e15 ohm. That conductance lies below
+ngspice's pivot floor of 1e-13, so the sparse solver rejected those pivots
+and reordered the matrix at every Newton step, with ten times the fill-in.
+An operating point of the ``loop1`` deck took 73 s of dynamic gmin stepping
+at slow_cold, and 4.8 s with ``pivtol=1e-18``, with VREF within 4 nV. The
+``loop1`` bench sets that floor. With it, the run with PB on the pin also
+solves straight to the running state at tt, slow_cold and fast_hot, so it
+no longer starts from the 400 us power-up transient. Its figures change,
+because that transient had not settled: at tt the PB switch's gate nodes in
+the mux (``gl2``, ``qm2``) sat 19 mV and 9 mV from their DC values, and the
+loop gain read 87.77 dB against 88.08 dB in the settled state and 88.09 dB
+with the mux open.
+
+The ``codes`` bench took its 20 ns print step as its largest step, so the
+settled stretches between the frames took most of its 48000 points. With a
+limit of 1 us the frames' clock edges and the truncation error set the step,
+and the run has 11000 points.
+
+The ``dips`` bench powered up over 100 us, and at slow_cold the core rings
+for about 150 us on the way up, which took half of the run. It now starts
+from the operating point, with the macro's node-set hint, checks it for the
+running state as the core benches do, and has the dips 300 us earlier. Its
+return from the last dip at slow_cold stopped with a too small timestep in
+most runs of this kind, with KLU and with the sparse solver. A capacitance of
+0.1 fF or 1 fF on every node cured it in every run with step limits from 0.1
+to 1 us at 3.0 and 3.6 V, while with 1 aF two of four runs stopped. The
+bench uses the sparse solver, 1 fF and 1 Tohm on every node, and a 1 us step
+limit.
+
+The runs below are ``signoff sim signoff/jabtrim.toml BENCH --samples 0 -j 2``
+at every corner, on a machine shared with four to seven other simulations
+(load average 3 to 9). The runs before the changes are of commit 48a614b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold, 3.6 V
+   * - ``loop1``, mux open
+     - 88 s, now 30 s
+     - 433 s, now 34 s
+     - 75 s, now 30 s
+     -
+   * - ``loop1``, PB on the pin
+     - 81 s, now 10 s
+     - 338 s, now 13 s
+     - 69 s, now 10 s
+     -
+   * - ``codes``
+     - 755 s, now 119 s
+     - 400 s, now 130 s
+     - 713 s, now 129 s
+     -
+   * - ``dips``
+     - 578 s, now 60 s
+     - 546 s, now 63 s
+     - 737 s, now 55 s
+     - 247 s, now 65 s
+
+The figures stay within the last printed digit, or within the amounts below:
+
+- ``loop1`` with the mux open: phase margin within 0.0002 degrees and
+  overshoot within 0.0001 percentage points, the Newton tolerance.
+- ``loop1`` with PB on the pin, settled against unsettled state: pm_a1_pin
+  58.7313, 65.0136 and 68.9937 degrees at fast_hot, tt and slow_cold
+  (58.6975, 65.026 and 69.0164 before), gm_a1_pin 29.0997, 29.1175 and
+  29.4495 dB (29.2463, 29.5328 and 29.5908 before), and the crossover 1 to
+  4 % higher.
+- ``codes``: codes_vref_hold 0.335 mV at fast_hot (0.331 before). Runs with
+  step limits of 100 ns and 200 ns also read 0.335 mV, so the 4 uV is the
+  spread of a peak read from discrete points. The other peaks move by 1 uV,
+  and the pin readings before each release by up to 15 uV.
+- ``dips``: every VREF reading and dip_err_mv unchanged.

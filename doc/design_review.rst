@@ -427,8 +427,10 @@ model is fitted to the core.
        ``.ci/run`` prints every bench's run time.
      - Open. The clean-clone run took 40.7 minutes on 8 cores, and loop 1
        at slow_cold 17 minutes of its 30, because its operating points go
-       through gmin stepping or the power-up transient. Listed in
-       ``signoff/pending`` (ci_time).
+       through gmin stepping or the power-up transient. Loop 1, codes and
+       dips now take at most 34 s, 130 s and 65 s a run on a shared
+       machine (design notes, bench run times); CI as a whole is listed in
+       ``signoff/pending`` (ci_time) until it is timed again.
    * - RV13
      - A1's ``inp`` ran beside ``f1`` (17.1 fF against 6.8 fF to
        ``inn``); the ``offset`` bench took K from a resistor copy held at
@@ -483,10 +485,10 @@ devices.
      - A 400 us power-up transient costs far more than the operating point.
      - degrades CI
      - It runs only when the check fails, and the bench says so in its
-       log. The ``loop1`` run with PB on the pin starts from power-up every
-       time, because at slow_cold the closed path solved to a false state.
-     - Open with RV12: that run took 14 minutes at slow_cold in the
-       clean-clone run.
+       log. The ``loop1`` run with PB on the pin solves its operating point
+       directly since the pivot floor was lowered.
+     - Fixed. That run takes 13 s at slow_cold (14 minutes in the
+       clean-clone run).
    * - DV5
      - Loop 2 with the tester on ``vref`` (code 001).
      - note

@@ -58,7 +58,7 @@ shifters from their schematics. Rows not met are listed in
 | trim_range | reach of the trim at 27 C | at least 4.5 % | 4.65 % (slow_cold) | extracted core | met |
 | pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 82.3 deg (fast_hot) | extracted core | met |
 | gm_a1, step_a1 | gain margin and step overshoot of loop 1 | at least 10 dB, at most 15 % | 17.7 dB, 10.2 % (fast_hot) | extracted core | met |
-| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | 58.7 deg, 29.2 dB (fast_hot) | extracted core | met |
+| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | 58.7 deg, 29.1 dB (fast_hot) | extracted core | met |
 | pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 69.2 deg (fast_hot) | extracted core | met |
 | gm_a2, step_a2 | gain margin and step overshoot of loop 2 | at least 10 dB, at most 15 % | 25.1 dB (tt), 2.3 % (fast_hot) | extracted core | met |
 | idd | current from both supplies, tt | at most 120 uA | 91.1 uA | extracted core | met |
@@ -68,7 +68,7 @@ shifters from their schematics. Rows not met are listed in
 | psrr | supply rejection at 10 kHz | at least 50 dB | 71.5 dB (slow_cold) | extracted core | met |
 | testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.082 mV (slow_cold) | extracted core | met |
 | ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.34 mV (fast_hot) | extracted core | met |
-| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.33 mV (fast_hot) | extracted core | met |
+| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.335 mV (fast_hot) | extracted core | met |
 | dip_recovery | VREF after supply dips | at most 1 mV | 0.001 mV (slow_cold) | extracted core | met |
 | dip_recovery_3v6 | the same at slow_cold with 3.6 V | at most 1 mV | 0 mV | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
@@ -103,11 +103,15 @@ passives against transistors) in `doc/crossings.rst`.
 
 That clean-clone run took 40.7 minutes on 8 cores, against the 20 minutes
 that CI aims at, while two record runs of the project at the lowest
-priority shared the machine. The longest benches were loop 1 at slow_cold
-(17 minutes with the mux open, 14 with PB on the pin), where every
-operating point goes through gmin stepping or the power-up transient, and
-codes (13 to 14 minutes a corner). `.ci/run` prints every bench's run time at
-its end. The excess is listed in `signoff/pending`.
+priority shared the machine. Its longest benches were loop 1 at slow_cold
+(17 minutes with the mux open, 14 with PB on the pin) and codes (13 to 14
+minutes a corner). Since then loop 1 solves each operating point in seconds,
+codes lets its step grow between the register's frames, and dips starts from
+its operating point. Their longest runs took 34 s, 130 s and 65 s with four
+to seven other simulations on the machine (`signoff sim signoff/jabtrim.toml
+loop1 codes dips --samples 0`). CI as a whole has not been timed again.
+`.ci/run` prints every bench's run time at its end, and the excess stays
+listed in `signoff/pending`.
 
 ## Pins
 
