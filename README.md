@@ -122,9 +122,15 @@ passives against transistors) in `doc/crossings.rst`.
 
 That clean-clone run took 52.7 minutes on 8 cores, against the 30 minutes
 that the specification aims at, while one other helper's runs used two
-cores beside it. The longest benches were codes (13 to 14 minutes a
+cores beside it. Its longest benches were codes (13 to 14 minutes a
 corner), dips (12 to 15 minutes a corner at a 50 ns step) and loop 1 at
-slow_cold. `.ci/run` prints every bench's run time at its end. The excess is
+slow_cold (11 minutes). Since then loop 1 solves each operating point in
+seconds (a pivot floor below signoff's 1e15 ohm ties of the floating
+extracted nets), codes lets its step grow between the register's frames,
+and dips starts from its checked operating point. Their runs at the final
+commit are named in the table above. CI as a whole has not been timed
+again. `.ci/run` prints every bench's run time at its end, and the excess
+stays
 listed in `signoff/pending`.
 
 ## Pins
