@@ -32,13 +32,13 @@ rsel4 sel4 0 1k
 * Bench temperature in C on node tk
 btk tk 0 v=temper
 
-* Put 1 Tohm and 1 fF from every node to ground, and solve with the sparse solver
+* Put 1 Tohm and 10 fF from every node to ground, and solve with the sparse solver
 * Started from the operating point, the run stopped with a too small timestep
 * on the return from the last dip at slow_cold in most runs without the
-* capacitance and in some with 1 aF. With 0.1 fF or 1 fF it ran through with
-* every step limit from 0.1 to 1 us at 3.0 and 3.6 V. The 1 Tohm is that of
-* the KLU benches.
-.option rshunt=1e12 cshunt=1e-15
+* capacitance, and with 1 fF on the return from the 1.0 V dip at tt, at the
+* level shifters' detector node. With 10 fF it ran through at tt, slow_cold
+* and fast_hot and at 3.6 V. The 1 Tohm is that of the KLU benches.
+.option rshunt=1e12 cshunt=1e-14
 
 * Tighten the truncation error. With the default trtol the run stopped with a
 * too small timestep at an npn13G2 of the extracted array, on the return from
