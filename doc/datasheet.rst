@@ -43,7 +43,10 @@ Hold ``trst_n`` low until ``vddd`` is back (see `Test port`_). Keep
 ``vddd`` at 1.08 V or above while the reference is in use, because the trim
 pins are on ``vddd``: a dip below the detector's level for a few
 microseconds sets the trim to the middle code for its length, and a part
-trimmed far from the middle steps by up to 58 mV.
+trimmed far from the middle steps by up to 58 mV. A ``vddd`` held part way,
+between about 0.6 and 1.05 V, can also draw up to about 0.3 mA from ``vdd``
+in each level shifter whose input is high, so keep ``vddd`` either up or
+down.
 
 Pins
 ----
