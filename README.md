@@ -38,15 +38,13 @@ VBE term so that the kit's npn13G2 gives zero slope near 1.25 V.
 
 Figures of `signoff run signoff/jabtrim.toml`, worst over the corners tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C),
-from the clean-clone run of `.ci/run` on 26 December 2026 at commit 7fa7fc1
-(`git clone`, then `CI=true HOME=$(mktemp -d) bash .ci/run`). That run ended
-in SIGNOFF FAIL: besides pb_release_hold, which is pending, the `idle`
-bench at tt and the `dips` bench at slow_cold stopped the solver, because
-the level shifters' detector had just been drawn in 10 um segments. The
-segments were taken out again (design review LR5), and the rows of the
-`idle`, `dips` and `vddd_loss` benches below come from `signoff sim` runs
-of the final design at each corner, named in the table. The other benches
-ran with the segmented shifters, which sit only in the macro's test path.
+from the clean-clone run of `.ci/run` on 26 December 2026 at commit b545661
+(`git clone`, then `CI=true HOME=$(mktemp -d) bash .ci/run`), which ended
+in SIGNOFF OPEN, with pb_release_hold, which is pending, the only row
+missed. An earlier clean-clone run at 7fa7fc1 had failed in the
+`idle` and `dips` benches, because the level shifters' detector had just
+been drawn in 10 um segments; the segments were taken out again (design
+review LR5) and the `dips` bench was made to start from its operating point.
 
 The bipolar array, the resistor array and A1 are simulated from their
 extracted layouts (capacitance only) in every core and macro bench; the trim
@@ -68,24 +66,24 @@ and maximum.
 | trim_range | reach of the trim at 27 C | at least 4.5 % | 4.65 % (slow_cold) | extracted core | met |
 | pm_a1 | phase margin of loop 1, double injection | at least 55 deg | 82.3 deg (fast_hot) | extracted core | met |
 | gm_a1, step_a1 | gain margin and step overshoot of loop 1 | at least 10 dB, at most 15 % | 17.6 dB, 10.2 % (fast_hot) | extracted core | met |
-| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | 58.6 deg, 29.2 dB (fast_hot) | extracted core | met |
+| pm_a1_pin, gm_a1_pin | loop 1 with PB on the test pin (code 011) | at least 55 deg, 10 dB | 58.7 deg (fast_hot), 29.0 dB (fast_hot) | extracted core | met |
 | pm_a1_b3, gm_a1_b3 | loop 1 with R1's top on the test pin (code 100) | at least 55 deg, 10 dB | 66.8 deg (fast_hot), 19.4 dB (slow_cold) | extracted core | met |
 | pm_a1_b2, gm_a1_b2 | loop 1 with R1's bottom on the test pin (code 101) | at least 55 deg, 10 dB | 81.6 deg (fast_hot), 17.7 dB (tt) | extracted core | met |
 | pm_a2 | phase margin of loop 2, up to 60 pF on vref | at least 55 deg | 69.2 deg (fast_hot) | extracted core | met |
 | gm_a2, step_a2 | gain margin and step overshoot of loop 2 | at least 10 dB, at most 15 % | 25.1 dB (tt), 2.3 % (fast_hot) | extracted core | met |
-| idd | current from both supplies, tt | at most 120 uA | 91.1 uA (`signoff sim` of idle at d57e521's shifters) | extracted core | met |
+| idd | current from both supplies, tt | at most 120 uA | 91.1 uA | extracted core | met |
 | startup | settling after a 1 ms ramp | at most 500 us | 0 us (settled before the ramp ends) | extracted core | met |
 | vce_dc, vce_startup | largest VCE of any npn13G2 | at most 1.5 V | 0.845 V, 1.003 V (slow_cold) | extracted core | met |
 | sat_margin | smallest vds - vdsat of every MOS that must be saturated | at least 100 mV | 121.1 mV (slow_cold, A1's MB2) | extracted core | met |
 | psrr | supply rejection at 10 kHz | at least 50 dB | 71.5 dB (slow_cold) | extracted core | met |
 | testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.082 mV (slow_cold) | extracted core | met |
 | ripple | VREF with 100 mV at 20 MHz on the supply | at most 5 mV | 4.34 mV (fast_hot) | extracted core | met |
-| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.33 mV (fast_hot) | extracted core | met |
-| dip_recovery, dip_recovery_3v6 | VREF after supply dips, and at slow_cold with 3.6 V | at most 1 mV | DIPS_FIGURE | extracted core | DIPS_STATUS |
+| codes_vref_hold | VREF move while every other code is read | at most 1 mV | 0.336 mV (fast_hot) | extracted core | met |
+| dip_recovery, dip_recovery_3v6 | VREF after supply dips, and at slow_cold with 3.6 V | at most 1 mV | 0.001 mV at every corner and at 3.6 V | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
-| vddd_loss, vddd_present_hold | shifter outputs against their power-up state 100 us after `vddd` falls, and against the loaded state with `vddd` down to 1.08 V | at most 300 mV | 0.0002 mV, 0.0001 mV (fast_hot; `signoff sim` of vddd_loss at each corner, final shifters) | schematic shifters | met |
+| vddd_loss, vddd_present_hold | shifter outputs against their power-up state 100 us after `vddd` falls, and against the loaded state with `vddd` down to 1.08 V | at most 300 mV | 0.0002 mV, 0.0001 mV (fast_hot) | schematic shifters | met |
 | vddd_return_gates | mux gates closed at once while `vddd` returns with `trst_n` low | at most 1 | 0 | schematic shifters | met |
-| vddd_detect_margin | 1.08 V less the `vddd` level at which the shifters' loss detector switches | at least 100 mV | 302 mV (slow_cold, final shifters) | schematic shifters | met |
+| vddd_detect_margin | 1.08 V less the `vddd` level at which the shifters' loss detector switches | at least 100 mV | 302 mV (slow_cold) | schematic shifters | met |
 | pb_release_hold | VREF move when PB is deselected from the test pin after 80 us and 500 us | at most 1 mV | 2.43 mV (fast_hot), three attempts recorded | extracted core | missed, pending |
 | model | largest difference between the model's VREF and the core's, -40 to 85 C at the trimmed code and at the 27 C reading | at most 2 mV | 0.025 mV (fast_hot) | model against extracted core | met |
 | trim_yield | share of 500 model parts, trimmed by the production procedure, at most 40 ppm/C | at least 99 % | 100 % at every corner (99.6 % at most 25 ppm/C) | model | met |
@@ -111,27 +109,21 @@ kit's global density rules, which hold for the chip after its fill and not
 for a block inside the macro (`benches/flow/run.sh`). The drawn blocks have
 configurations of their own (`signoff/bipolar_array.toml`,
 `signoff/resistor_array.toml`, `signoff/opamp_a1.toml`): zero DRC errors, a
-layout match and one row each. bipolar_array was SIGNOFF PASS in that
-run; `make test` stops at the first configuration that fails, so
-opamp_a1 and resistor_array (with the planted layout fault) were run on
-their own afterwards, at d57e521, and are SIGNOFF PASS.
+layout match and one row each, and all three were SIGNOFF PASS in the same
+run, resistor_array with its planted layout fault caught.
 The 300-sample record of `make mismatch` is in `doc/mismatch.rst`, the
 second-seed record of the tc_mismatch set in `doc/tc_mismatch_seed2.rst`, and
 the crossings of the ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and
 passives against transistors) in `doc/crossings.rst`.
 
-That clean-clone run took 52.7 minutes on 8 cores, against the 30 minutes
-that the specification aims at, while one other helper's runs used two
-cores beside it. Its longest benches were codes (13 to 14 minutes a
-corner), dips (12 to 15 minutes a corner at a 50 ns step) and loop 1 at
-slow_cold (11 minutes). Since then loop 1 solves each operating point in
-seconds (a pivot floor below signoff's 1e15 ohm ties of the floating
-extracted nets), codes lets its step grow between the register's frames,
-and dips starts from its checked operating point. Their runs at the final
-commit are named in the table above. CI as a whole has not been timed
-again. `.ci/run` prints every bench's run time at its end, and the excess
-stays
-listed in `signoff/pending`.
+That clean-clone run took 21.9 minutes on 8 cores, within the 30 minutes
+that the specification aims at; the run at 7fa7fc1 had taken 52.7.
+Loop 1 now solves each operating point in seconds (a pivot floor below
+signoff's 1e15 ohm ties of the floating extracted nets), codes lets its
+step grow between the register's frames, and dips starts from its checked
+operating point. `.ci/run` prints every bench's run time at its end. The longest run, loop 2
+at slow_cold, took 331 s, and every bench stayed within a third of its
+time-out.
 
 ## Pins
 
