@@ -94,7 +94,7 @@ from the run's values table; edit the script, not the section.
      - dB
      - transistors, drawn blocks extracted
    * - VREF ripple
-     - 100 mV, 20 MHz square wave on vdd
+     - 100 mV peak to peak, 20 MHz square wave with 1 ns edges through 10 ohm on vdd
      - 3.198
      - 3.721
      - 4.342
@@ -122,7 +122,7 @@ from the run's values table; edit the script, not the section.
      - mV
      - transistors, drawn blocks extracted
    * - VREF move while other codes are read
-     - 
+     - first 25 us after each code loads. With code 100 or 101 held until the pin settles, VREF moves by more than 1 mV, which fails
      - 0.011
      - 0.017
      - 0.336
