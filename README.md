@@ -78,7 +78,7 @@ and maximum.
 | psrr | supply rejection at 10 kHz | at least 50 dB | 71.5 dB (slow_cold) | extracted core | met |
 | testpin | test pin against VREF, 20 us after the load | at most 1 mV | 0.082 mV (slow_cold) | extracted core | met |
 | ripple | VREF with a 100 mV peak to peak, 20 MHz square wave with 1 ns edges through 10 ohm on vdd | at most 5 mV | 4.34 mV (fast_hot) | extracted core | met |
-| codes_vref_hold | VREF move in the first 25 us after each other code loads (with code 100 or 101 held until the pin settles, VREF moves by more than 1 mV, which fails) | at most 1 mV | 0.336 mV (fast_hot) | extracted core | met |
+| codes_vref_hold | VREF move in the first 25 us after each of the other codes loads (with code 100 or 101 held until the pin settles, VREF moves by more than 1 mV, which fails) | at most 1 mV | 0.336 mV (fast_hot) | extracted core | met |
 | dip_recovery, dip_recovery_3v6 | VREF after supply dips, and at slow_cold with 3.6 V | at most 1 mV | 0.001 mV at every corner and at 3.6 V | extracted core | met |
 | low_state_recovery | VREF back in the window after the core is held off through power-up and let go | at most 500 us | 90.2 us (slow_cold) | extracted core | met |
 | vddd_loss, vddd_present_hold | shifter outputs against their power-up state 100 us after `vddd` falls, and against the loaded state with `vddd` down to 1.08 V | at most 300 mV | 0.0002 mV, 0.0001 mV (fast_hot) | schematic shifters | met |
@@ -174,9 +174,8 @@ is first pulled to `vss`, and for PB it is held at `vdd`; both devices of the
 gate then follow their node from there, so a1, PB, b3 and b2 never give or
 take more than about 1 uA. The tester's load on b3 or b2 still changes R1's
 current, and VREF moves with it until the code is cleared, so read R1's ends
-after VREF and VBE. A VREF select
-charges the pin at about 7 uA and moves `vref` by up to 20 mV for about
-15 us.
+after VREF and VBE. A VREF select charges the pin at about 7 uA and moves
+`vref` by up to 20 mV for about 15 us.
 
 R1's ends reach their gates through 300 kohm of rhigh (RS3 and RS4), which
 keeps the tester's 50 pF off `b3` and `b2` at loop 1's crossover. The pin
